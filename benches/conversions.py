@@ -1,0 +1,64 @@
+"""Codes and sampled inputs of a transient record of the whole converter."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import metrics
+
+# columns that the ramp and power decks write
+TIME, INP, INN, TRACK, DVALID = range(5)
+DOUT = slice(5, 15)
+
+
+def crossings(time, wave, level, rising):
+    above = wave > level
+    edges = np.flatnonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])
+    fraction = (level - wave[edges]) / (wave[edges + 1] - wave[edges])
+    return time[edges] + fraction * (time[edges + 1] - time[edges])
+
+
+def read_record(path):
+    record = metrics.read_columns(path, 15)
+    if record.shape[1] != 15:
+        raise ValueError(f"{path} has {record.shape[1]} columns, 15 wanted")
+    return record
+
+
+def conversions(record, vdd):
+    """(conversion number from reset, sampling time, differential input, code) of each code that dvalid marks."""
+    time = record[:, TIME]
+    half = vdd / 2
+    samples = crossings(time, record[:, TRACK], half, rising=False)
+    valid = crossings(time, record[:, DVALID], half, rising=True)
+    pairs = []
+    for edge in valid:
+        before = samples[samples < edge]
+        if before.size == 0:
+            raise ValueError(f"dvalid rose at {edge * 1e9:.1f} ns before any sample")
+        number, at = before.size, before[-1]
+        differential = np.interp(at, time, record[:, INP] - record[:, INN])
+        # read the code 10 ns into the dvalid pulse, and refuse a bit that is not at a rail
+        levels = np.array([np.interp(edge + 10e-9, time, record[:, column]) for column in range(DOUT.start, DOUT.stop)])
+        if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
+            raise ValueError(f"dout is not at a logic level at {edge * 1e9:.1f} ns: {np.round(levels, 3)}")
+        bits = levels > half
+        code = int(sum(int(bit) << (9 - index) for index, bit in enumerate(bits)))
+        pairs.append((number, at, differential, code))
+    return pairs
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        sys.exit("SIGNOFF_VDD is not set to a number")

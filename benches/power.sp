@@ -1,0 +1,68 @@
+* power: whole converter at 2 MS/s, pin currents after the bond wires over two whole conversions
+.include $ROOT/spice/sar_adc.sp
+.include $ROOT/benches/bench_env.sp
+
+.param period=38.4615n
+
+* board supplies and references
+xavdd avdd board_rail level={vdd}
+xdvdd dvdd board_rail level={vdd}
+xvrefp vrefp board_rail level={vref}
+xvcm vcm board_rail level={vcm}
+
+* clock and reset, released between clock edges
+vclk clk_source 0 pulse(0 {vdd} {period/2} 0.3n 0.3n {period/2-0.3n} {period})
+xclk clk clk_source logic_drive
+vrst rst_source 0 pwl(0 0 40n 0 40.3n {vdd})
+xrst rst_n rst_source logic_drive
+
+* slow ramp over half the full scale
+vinp_source inp_source 0 pwl(0 {vcm-vref/4} 1.7u {vcm+vref/4})
+vinn_source inn_source 0 pwl(0 {vcm+vref/4} 1.7u {vcm-vref/4})
+xinp vinp inp_source analog_drive
+xinn vinn inn_source analog_drive
+
+xadc vinp vinn vrefp vcm avdd 0 dvdd 0 clk rst_n dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid sar_adc
+
+* output loads
+cd9 dout9 0 10f
+cd8 dout8 0 10f
+cd7 dout7 0 10f
+cd6 dout6 0 10f
+cd5 dout5 0 10f
+cd4 dout4 0 10f
+cd3 dout3 0 10f
+cd2 dout2 0 10f
+cd1 dout1 0 10f
+cd0 dout0 0 10f
+cdv dvalid 0 10f
+
+.option method=gear
+.control
+set num_threads=1
+save xavdd.source xvrefp.source xvcm.source v.xavdd.vsense#branch v.xdvdd.vsense#branch v.xvrefp.vsense#branch v.xvcm.vsense#branch xadc.track
+tran 0.5n 1.65u 0 0.5n
+
+* the second conversion starts when track rises for it, at the falling edge of state 12
+let supply = v(xavdd.source)[0]
+let half = supply / 2
+meas tran start when v(xadc.track)=$&half rise=2
+let stop = start + 1u
+meas tran charge_avdd integ i(v.xavdd.vsense) from=$&start to=$&stop
+meas tran charge_dvdd integ i(v.xdvdd.vsense) from=$&start to=$&stop
+meas tran charge_vrefp integ i(v.xvrefp.vsense) from=$&start to=$&stop
+meas tran charge_vcm integ i(v.xvcm.vsense) from=$&start to=$&stop
+let reference = v(xvrefp.source)[0]
+let common = v(xvcm.source)[0]
+let analog_uw = supply * charge_avdd / 1u * 1e6
+let logic_uw = supply * charge_dvdd / 1u * 1e6
+let vrefp_uw = reference * charge_vrefp / 1u * 1e6
+let vcm_uw = common * charge_vcm / 1u * 1e6
+let total_uw = analog_uw + logic_uw + vrefp_uw + vcm_uw
+echo "analog_uw = $&analog_uw"
+echo "logic_uw = $&logic_uw"
+echo "vrefp_uw = $&vrefp_uw"
+echo "vcm_uw = $&vcm_uw"
+echo "total_uw = $&total_uw"
+.endc
+.end

@@ -1,0 +1,110 @@
+"""Spectral and static figures of converter records."""
+
+import numpy as np
+
+
+def _record(values, least=2):
+    record = np.asarray(values, dtype=float)
+    if record.ndim != 1 or record.size < least:
+        raise ValueError(f"a record needs at least {least} values in one dimension, got shape {record.shape}")
+    if not np.all(np.isfinite(record)):
+        raise ValueError("the record holds a value that is not a finite number")
+    return record
+
+
+def power_spectrum(samples):
+    """One-sided power of each FFT bin of a coherent record, with DC removed; no window."""
+    record = _record(samples, least=8)
+    spectrum = np.fft.rfft(record - record.mean()) / record.size
+    power = np.abs(spectrum) ** 2
+    power[1:] *= 2
+    if record.size % 2 == 0:
+        power[-1] /= 2
+    return power
+
+
+def _tone_power(power, tone_bin):
+    if not 0 < tone_bin < power.size - 1:
+        raise ValueError(f"tone bin {tone_bin} is outside the spectrum's {power.size} bins")
+    tone = power[tone_bin]
+    if tone <= 0:
+        raise ValueError("the record holds no tone in its tone bin")
+    return tone
+
+
+def harmonic_bins(tone_bin, length, harmonics):
+    """Bins of harmonics 2 to harmonics, folded into the first Nyquist zone."""
+    bins = []
+    for order in range(2, harmonics + 1):
+        folded = (order * tone_bin) % length
+        if folded > length // 2:
+            folded = length - folded
+        if folded not in (0, tone_bin):
+            bins.append(folded)
+    return sorted(set(bins))
+
+
+def thd_dbc(samples, tone_bin, harmonics=5):
+    power = power_spectrum(samples)
+    tone = _tone_power(power, tone_bin)
+    length = len(samples)
+    distortion = sum(power[b] for b in harmonic_bins(tone_bin, length, harmonics))
+    # a clean record would give -inf; floor at the arithmetic's noise
+    return 10 * np.log10(max(distortion, tone * 1e-30) / tone)
+
+
+def sndr_db(samples, tone_bin):
+    power = power_spectrum(samples)
+    tone = _tone_power(power, tone_bin)
+    rest = power[1:].sum() - tone
+    return 10 * np.log10(tone / max(rest, tone * 1e-30))
+
+
+def sfdr_dbc(samples, tone_bin):
+    power = power_spectrum(samples)
+    tone = _tone_power(power, tone_bin)
+    spurs = np.delete(power[1:], tone_bin - 1)
+    return 10 * np.log10(tone / max(spurs.max(), tone * 1e-30))
+
+
+def ramp_error_lsb(inputs, codes):
+    """Largest code error after a best-fit gain and offset, in LSB of the fitted code scale.
+
+    The fit is least squares of code against input, so the converter's own gain (the DAC reach) is
+    taken out, and every code is compared with the fitted line at its input.
+    """
+    x = _record(inputs, least=3)
+    y = _record(codes, least=3)
+    if x.size != y.size:
+        raise ValueError(f"{x.size} inputs against {y.size} codes")
+    if np.ptp(x) == 0:
+        raise ValueError("the inputs do not span a range")
+    gain, offset = np.polyfit(x, y, 1)
+    return float(np.max(np.abs(y - (gain * x + offset))))
+
+
+def ideal_codes(inputs, full_scale, bits=10):
+    """Offset-binary codes of an ideal converter: 2**(bits-1) at zero, one LSB of 2*full_scale/2**bits."""
+    x = _record(inputs, least=1)
+    lsb = 2 * full_scale / 2 ** bits
+    return np.clip(np.floor(x / lsb) + 2 ** (bits - 1), 0, 2 ** bits - 1).astype(int)
+
+
+def read_columns(path, columns):
+    """Rows of numbers from a text file (wrdata or echo output), at least `columns` numbers a row."""
+    rows = []
+    with open(path) as stream:
+        for number, line in enumerate(stream, 1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise ValueError(f"{path}:{number} is not a row of numbers: {line.strip()!r}") from None
+            if len(values) < columns:
+                raise ValueError(f"{path}:{number} has {len(values)} numbers, {columns} wanted")
+            rows.append(values)
+    if not rows:
+        raise ValueError(f"{path} holds no rows")
+    return np.array(rows)

@@ -1,0 +1,64 @@
+import numpy as np
+import pytest
+
+from benches import conversions
+
+VDD = 1.2
+STEP = 0.5e-9
+
+
+def record(codes, bit_level=None):
+    """A record with a sample every 500 ns from 100 ns, and each code shown in a dvalid pulse 400 ns later."""
+    time = np.arange(0, 100e-9 + 500e-9 * (len(codes) + 1), STEP)
+    table = np.zeros((time.size, 15))
+    table[:, conversions.TIME] = time
+    table[:, conversions.INP] = 0.5 + (time - 2e-6) / 8e-6
+    table[:, conversions.INN] = 0.5 - (time - 2e-6) / 8e-6
+    for number in range(len(codes) + 1):
+        sample = 100e-9 + 500e-9 * number
+        table[(time > sample - 77e-9) & (time < sample), conversions.TRACK] = VDD
+    for number, code in enumerate(codes):
+        edge = 100e-9 + 500e-9 * number + 400e-9
+        window = (time >= edge) & (time < edge + 38e-9)
+        table[window, conversions.DVALID] = VDD
+        for index in range(10):
+            if code >> (9 - index) & 1:
+                table[window, conversions.DOUT.start + index] = VDD
+    if bit_level is not None:
+        table[:, conversions.DOUT.start + 3] = bit_level
+    return table
+
+
+def test_codes_and_inputs_are_paired_with_their_own_sample():
+    pairs = conversions.conversions(record([3, 1000, 512]), VDD)
+    assert [pair[3] for pair in pairs] == [3, 1000, 512]
+    assert [pair[0] for pair in pairs] == [1, 2, 3]
+    sample = 100e-9 + 500e-9
+    assert pairs[1][1] == pytest.approx(sample, abs=STEP)
+    assert pairs[1][2] == pytest.approx(2 * (sample - 2e-6) / 8e-6, abs=1e-3)
+
+
+def test_msb_is_the_first_bit():
+    pairs = conversions.conversions(record([512, 1]), VDD)
+    assert [pair[3] for pair in pairs] == [512, 1]
+
+
+def test_a_bit_between_the_rails_fails():
+    with pytest.raises(ValueError, match="logic level"):
+        conversions.conversions(record([5, 6], bit_level=0.6), VDD)
+
+
+def test_dvalid_before_any_sample_fails():
+    table = record([5])
+    table[:, conversions.TRACK] = 0
+    with pytest.raises(ValueError, match="before any sample"):
+        conversions.conversions(table, VDD)
+
+
+def test_missing_and_short_records_fail(tmp_path):
+    with pytest.raises(OSError):
+        conversions.read_record(tmp_path / "ramp.txt")
+    short = tmp_path / "short.txt"
+    short.write_text("0 1 2 3\n")
+    with pytest.raises(ValueError):
+        conversions.read_record(short)
