@@ -2,7 +2,8 @@
 .include $ROOT/spice/sar_adc.sp
 .include $ROOT/benches/bench_env.sp
 
-.param period=38.4615n
+* 38.46 ns, as in the ramp bench, to keep clock breakpoints clear of rounding trouble
+.param period=38.46n
 
 * board supplies and references
 xavdd avdd board_rail level={vdd}
@@ -37,11 +38,12 @@ cd1 dout1 0 10f
 cd0 dout0 0 10f
 cdv dvalid 0 10f
 
-.option method=gear
+* abstol and gmin as in the ramp bench, which stops on a strobe without them
+.option method=gear abstol=1e-9 gmin=1e-10
 .control
 set num_threads=1
 save xavdd.source xvrefp.source xvcm.source v.xavdd.vsense#branch v.xdvdd.vsense#branch v.xvrefp.vsense#branch v.xvcm.vsense#branch xadc.track
-tran 0.5n 1.65u 0 0.5n
+tran 2n 1.65u
 
 * the second conversion starts when track rises for it, at the falling edge of state 12
 let supply = v(xavdd.source)[0]

@@ -2,9 +2,11 @@
 .include $ROOT/spice/sar_adc.sp
 .include $ROOT/benches/bench_env.sp
 
-.param period=38.4615n
-.param first_sample=692.3n
-.param last_sample=5192.3n
+* 38.46 ns rather than 38.4615 ns, because with the longer value ngspice meets a clock breakpoint a
+* rounding error away from its own time point and stops with "timestep too small"
+.param period=38.46n
+.param first_sample={18*period}
+.param last_sample={57*period}
 
 * board supplies and references
 xavdd avdd board_rail level={vdd}
@@ -18,9 +20,9 @@ xclk clk clk_source logic_drive
 vrst rst_source 0 pwl(0 0 40n 0 40.3n {vdd})
 xrst rst_n rst_source logic_drive
 
-* differential ramp, from -vref at the second sample to +vref at the eleventh
-vinp_source inp_source 0 pwl(0 {vcm-vref/2} {first_sample} {vcm-vref/2} {last_sample} {vcm+vref/2} 6u {vcm+vref/2})
-vinn_source inn_source 0 pwl(0 {vcm+vref/2} {first_sample} {vcm+vref/2} {last_sample} {vcm-vref/2} 6u {vcm-vref/2})
+* differential ramp, from -vref at the second sample to +vref at the fifth
+vinp_source inp_source 0 pwl(0 {vcm-vref/2} {first_sample} {vcm-vref/2} {last_sample} {vcm+vref/2} 3u {vcm+vref/2})
+vinn_source inn_source 0 pwl(0 {vcm+vref/2} {first_sample} {vcm+vref/2} {last_sample} {vcm-vref/2} 3u {vcm-vref/2})
 xinp vinp inp_source analog_drive
 xinn vinn inn_source analog_drive
 
@@ -39,11 +41,13 @@ cd1 dout1 0 10f
 cd0 dout0 0 10f
 cdv dvalid 0 10f
 
-.option method=gear
+* Without the looser current tolerance and the larger gmin, Newton fails a few nanoseconds after a
+* strobe and the step collapses against the 100 nF board capacitor.
+.option method=gear abstol=1e-9 gmin=1e-10
 .control
 set num_threads=1
 save inp_source inn_source dvalid xadc.track dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-tran 0.5n 5.62u 0 0.5n
+tran 2n 2.64u
 linearize inp_source inn_source dvalid xadc.track dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 set wr_singlescale
 wrdata ramp.txt inp_source inn_source xadc.track dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0

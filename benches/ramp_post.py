@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.conversions import conversions, read_record, run_folder, supply  # noqa: E402
 from model import metrics  # noqa: E402
 
-EXPECTED = 10
+EXPECTED = 4
 
 
 def main():

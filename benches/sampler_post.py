@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.metrics import read_columns, thd_dbc
 
 SAMPLES = 64
-TONE_BIN = 31
+TONE_BIN = 7
 
 
 def main():

@@ -103,7 +103,7 @@ xdn0 lo0 hi0 0 bn0 vrefp vcm avdd 0 dac_driver weight=1
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save topp topn vrefp vcm avdd dvdd track lsb step_time switch_time return_time bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0 lo8 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0
+save topp topn vrefp vcm avdd dvdd track lsb step_time switch_time return_time first_return_time bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1 hi0 lo8 lo7 lo6 lo5 lo4 lo3 lo2 lo1 lo0
 save xdp8.boost_bottom xdp8.boost_top xdp8.bottom_reset xdp8.bottom_reset_s1 xdp8.cascode xdp8.down_gate xdp8.down_off xdp8.down_pre xdp8.down_pre_s1 xdp8.down_pre_s2 xdp8.down_req xdp8.down_req_n xdp8.down_req_s1 xdp8.down_req_s2 xdp8.enable xdp8.enable_late xdp8.enable_n xdp8.enable_s1 xdp8.enable_s2 xdp8.enable_slow xdp8.enable_slow_n xdp8.gate xdp8.gate_sense xdp8.hi_n xdp8.lo_n xdp8.mid_off xdp8.mid_off_s1 xdp8.mid_req_n xdp8.mid_req_s1 xdp8.mid_req_s2 xdp8.pass_ctrl xdp8.pass_off xdp8.pass_off_s1 xdp8.pass_on xdp8.rel_n xdp8.up_buf xdp8.up_gate xdp8.up_on xdp8.up_pre xdp8.up_pre_s1 xdp8.up_pre_s2 xdp8.up_req xdp8.up_req_n xdp8.up_req_s1 xdp8.up_req_s2
 save xdn8.boost_bottom xdn8.boost_top xdn8.bottom_reset xdn8.bottom_reset_s1 xdn8.cascode xdn8.down_gate xdn8.down_off xdn8.down_pre xdn8.down_pre_s1 xdn8.down_pre_s2 xdn8.down_req xdn8.down_req_n xdn8.down_req_s1 xdn8.down_req_s2 xdn8.enable xdn8.enable_late xdn8.enable_n xdn8.enable_s1 xdn8.enable_s2 xdn8.enable_slow xdn8.enable_slow_n xdn8.gate xdn8.gate_sense xdn8.hi_n xdn8.lo_n xdn8.mid_off xdn8.mid_off_s1 xdn8.mid_req_n xdn8.mid_req_s1 xdn8.mid_req_s2 xdn8.pass_ctrl xdn8.pass_off xdn8.pass_off_s1 xdn8.pass_on xdn8.rel_n xdn8.up_buf xdn8.up_gate xdn8.up_on xdn8.up_pre xdn8.up_pre_s1 xdn8.up_pre_s2 xdn8.up_req xdn8.up_req_n xdn8.up_req_s1 xdn8.up_req_s2
 save xdp7.boost_bottom xdp7.boost_top xdp7.bottom_reset xdp7.bottom_reset_s1 xdp7.cascode xdp7.down_gate xdp7.down_off xdp7.down_pre xdp7.down_pre_s1 xdp7.down_pre_s2 xdp7.down_req xdp7.down_req_n xdp7.down_req_s1 xdp7.down_req_s2 xdp7.enable xdp7.enable_late xdp7.enable_n xdp7.enable_s1 xdp7.enable_s2 xdp7.enable_slow xdp7.enable_slow_n xdp7.gate xdp7.gate_sense xdp7.hi_n xdp7.lo_n xdp7.mid_off xdp7.mid_off_s1 xdp7.mid_req_n xdp7.mid_req_s1 xdp7.mid_req_s2 xdp7.pass_ctrl xdp7.pass_off xdp7.pass_off_s1 xdp7.pass_on xdp7.rel_n xdp7.up_buf xdp7.up_gate xdp7.up_on xdp7.up_pre xdp7.up_pre_s1 xdp7.up_pre_s2 xdp7.up_req xdp7.up_req_n xdp7.up_req_s1 xdp7.up_req_s2
@@ -122,7 +122,7 @@ save xdp1.boost_bottom xdp1.boost_top xdp1.bottom_reset xdp1.bottom_reset_s1 xdp
 save xdn1.boost_bottom xdn1.boost_top xdn1.bottom_reset xdn1.bottom_reset_s1 xdn1.cascode xdn1.down_gate xdn1.down_off xdn1.down_pre xdn1.down_pre_s1 xdn1.down_pre_s2 xdn1.down_req xdn1.down_req_n xdn1.down_req_s1 xdn1.down_req_s2 xdn1.enable xdn1.enable_late xdn1.enable_n xdn1.enable_s1 xdn1.enable_s2 xdn1.enable_slow xdn1.enable_slow_n xdn1.gate xdn1.gate_sense xdn1.hi_n xdn1.lo_n xdn1.mid_off xdn1.mid_off_s1 xdn1.mid_req_n xdn1.mid_req_s1 xdn1.mid_req_s2 xdn1.pass_ctrl xdn1.pass_off xdn1.pass_off_s1 xdn1.pass_on xdn1.rel_n xdn1.up_buf xdn1.up_gate xdn1.up_on xdn1.up_pre xdn1.up_pre_s1 xdn1.up_pre_s2 xdn1.up_req xdn1.up_req_n xdn1.up_req_s1 xdn1.up_req_s2
 save xdp0.boost_bottom xdp0.boost_top xdp0.bottom_reset xdp0.bottom_reset_s1 xdp0.cascode xdp0.down_gate xdp0.down_off xdp0.down_pre xdp0.down_pre_s1 xdp0.down_pre_s2 xdp0.down_req xdp0.down_req_n xdp0.down_req_s1 xdp0.down_req_s2 xdp0.enable xdp0.enable_late xdp0.enable_n xdp0.enable_s1 xdp0.enable_s2 xdp0.enable_slow xdp0.enable_slow_n xdp0.gate xdp0.gate_sense xdp0.hi_n xdp0.lo_n xdp0.mid_off xdp0.mid_off_s1 xdp0.mid_req_n xdp0.mid_req_s1 xdp0.mid_req_s2 xdp0.pass_ctrl xdp0.pass_off xdp0.pass_off_s1 xdp0.pass_on xdp0.rel_n xdp0.up_buf xdp0.up_gate xdp0.up_on xdp0.up_pre xdp0.up_pre_s1 xdp0.up_pre_s2 xdp0.up_req xdp0.up_req_n xdp0.up_req_s1 xdp0.up_req_s2
 save xdn0.boost_bottom xdn0.boost_top xdn0.bottom_reset xdn0.bottom_reset_s1 xdn0.cascode xdn0.down_gate xdn0.down_off xdn0.down_pre xdn0.down_pre_s1 xdn0.down_pre_s2 xdn0.down_req xdn0.down_req_n xdn0.down_req_s1 xdn0.down_req_s2 xdn0.enable xdn0.enable_late xdn0.enable_n xdn0.enable_s1 xdn0.enable_s2 xdn0.enable_slow xdn0.enable_slow_n xdn0.gate xdn0.gate_sense xdn0.hi_n xdn0.lo_n xdn0.mid_off xdn0.mid_off_s1 xdn0.mid_req_n xdn0.mid_req_s1 xdn0.mid_req_s2 xdn0.pass_ctrl xdn0.pass_off xdn0.pass_off_s1 xdn0.pass_on xdn0.rel_n xdn0.up_buf xdn0.up_gate xdn0.up_on xdn0.up_pre xdn0.up_pre_s1 xdn0.up_pre_s2 xdn0.up_req xdn0.up_req_n xdn0.up_req_s1 xdn0.up_req_s2
-tran 20p 270n 0 20p
+tran 0.1n 270n
 let t_step = v(step_time)[0] + 0.15n
 let t_switch = v(switch_time)[0] + 0.15n
 let t_return = v(return_time)[0] + 0.15n
@@ -214,6 +214,9 @@ set outs = ( bp8 bn8 bp7 bn7 bp6 bn6 bp5 bn5 bp4 bn4 bp3 bn3 bp2 bn2 bp1 bn1 bp0
 set his = ( hi8 lo8 hi7 lo7 hi6 lo6 hi5 lo5 hi4 lo4 hi3 lo3 hi2 lo2 hi1 lo1 hi0 lo0 )
 set los = ( lo8 hi8 lo7 hi7 lo6 hi6 lo5 hi5 lo4 hi4 lo3 hi3 lo2 hi2 lo1 hi1 lo0 hi0 )
 set rels = ( zero zero zero zero zero zero track_level track_level zero zero zero zero zero zero zero zero zero zero )
+* The operating point is reached by gmin stepping, so the first points are no circuit state and
+* the stress is read from 1 ns before the first return on.
+let stress_window = time gt (v(first_return_time)[0] - 1n)
 let stress_v = 0
 let k = 0
 foreach driver $drivers
@@ -239,7 +242,7 @@ foreach driver $drivers
       set a = $node
       let first = 0
     else
-      let across = vecmax(abs(n_{$a} - n_{$node}))
+      let across = vecmax(abs(n_{$a} - n_{$node}) * stress_window)
       let stress_v = (stress_v + across + abs(stress_v - across))/2
       let first = 1
     end
