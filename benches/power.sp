@@ -2,7 +2,7 @@
 .include $ROOT/spice/sar_adc.sp
 .include $ROOT/benches/bench_env.sp
 
-* 38.46 ns, as in the ramp bench, to keep clock breakpoints clear of rounding trouble
+* 38.46 ns, as in the ramp bench
 .param period=38.46n
 
 * board supplies and references
@@ -38,8 +38,8 @@ cd1 dout1 0 10f
 cd0 dout0 0 10f
 cdv dvalid 0 10f
 
-* abstol and gmin as in the ramp bench, which stops on a strobe without them
-.option method=gear abstol=1e-9 gmin=1e-10
+* solver options as in the ramp bench
+.option method=gear abstol=1e-9 gmin=1e-10 itl4=100 rshunt=1e10 klu
 .control
 set num_threads=1
 save xavdd.source xvrefp.source xvcm.source v.xavdd.vsense#branch v.xdvdd.vsense#branch v.xvrefp.vsense#branch v.xvcm.vsense#branch xadc.track

@@ -2,8 +2,9 @@
 .include $ROOT/spice/sar_adc.sp
 .include $ROOT/benches/bench_env.sp
 
-* 38.46 ns rather than 38.4615 ns, because with the longer value ngspice meets a clock breakpoint a
-* rounding error away from its own time point and stops with "timestep too small"
+* 38.46 ns rather than 38.4615 ns. With the longer period the converter stopped with "timestep too
+* small" exactly on the seventh rising clock edge under every solver setting tried, and the shorter one
+* runs past it.
 .param period=38.46n
 .param first_sample={18*period}
 .param last_sample={57*period}
@@ -41,9 +42,10 @@ cd1 dout1 0 10f
 cd0 dout0 0 10f
 cdv dvalid 0 10f
 
-* Without the looser current tolerance and the larger gmin, Newton fails a few nanoseconds after a
-* strobe and the step collapses against the 100 nF board capacitor.
-.option method=gear abstol=1e-9 gmin=1e-10
+* Without these the Newton iteration fails a few nanoseconds after some clock edges and the step
+* collapses against the supply network: a looser current tolerance, a larger gmin, more iterations
+* a step, a high-value shunt on every node, and the KLU solver.
+.option method=gear abstol=1e-9 gmin=1e-10 itl4=100 rshunt=1e10 klu
 .control
 set num_threads=1
 save inp_source inn_source dvalid xadc.track dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0

@@ -1,7 +1,7 @@
 * sampler: both sampling switches on the array, 64 held samples of a full-scale tone
 .include $ROOT/benches/bench_env.sp
 
-* 38.46 ns, as in the ramp bench, to keep clock breakpoints clear of rounding trouble
+* 38.46 ns, as in the ramp bench
 .param clock=38.46n
 * A sample needs its two-clock track and the hold edge after it, not the eleven decision clocks,
 * so the bench samples every third clock and runs a quarter as long as at 2 MS/s.
@@ -77,8 +77,8 @@ vfirst_read first_read 0 {start+track_high+clock/2}
 vperiod period 0 {period}
 vprobe_time probe_time 0 {start+track_high-5n+10*period}
 
-* abstol and gmin as in the ramp bench
-.option method=gear abstol=1e-9 gmin=1e-10
+* solver options as in the ramp bench
+.option method=gear abstol=1e-9 gmin=1e-10 itl4=100 rshunt=1e10 klu
 .control
 set num_threads=1
 save v(first_read) v(period) v(probe_time) v(topp) v(topn) v(vinp) v(vinn) v(bp5) v(bn5) v(track) v(vcm) v(avdd) v(avss) v(probe_in) v(probe_top)

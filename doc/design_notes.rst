@@ -38,16 +38,50 @@ Whole converter
 
 Ramp far too slow with tight tolerances everywhere
    With ``reltol=1e-4`` applied to every bench and a 0.5 ns maximum step, the first ramp ran for more
-   than 13 minutes of CPU without finishing. A 150 ns run showed why: the synthesised logic alone is
-   about 1,900 transistors of the kit's PSP model, and device evaluation takes about 80% of the
-   transient time, so every extra timepoint is expensive. The ramp now lets the step grow to 2 ns
-   between events.
+   than 13 minutes of CPU without finishing. Short runs of 150 ns showed why. The synthesised logic alone
+   is about 1,900 transistors of the kit's PSP model, and device evaluation takes about 80% of the
+   transient time. Every clock edge costs 100 to 180 timepoints, because the edge rings through the bond
+   wires and the damped decoupling, and the 18 drivers add about half again to the cost of each Newton
+   iteration. The whole converter runs at about 1 s of CPU per ns of transient at typical, so the ramp
+   bench converts four codes after the discarded one instead of ten, and the step may grow to 2 ns
+   between events. The ramp still needs far more than the 8 minutes of CPU planned for it (see the
+   README for the measured time).
+
+Newton failure a few nanoseconds after a strobe
+   The whole converter stopped with "timestep too small" in the first conversion, at or a few ns after a
+   rising edge of the comparator clock, naming the board node of the avdd bond wire. The same run with
+   ideal supplies went through, and so did the logic alone. Gear, trapezoidal, KLU, ``rshunt`` and
+   ``reltol=1e-4`` each stopped at the same place. Once the Newton iteration fails, the step collapses to
+   about 1e-21 s, where the 100 nF board capacitor dominates the matrix and the step never recovers. With
+   ``abstol=1e-9`` and ``gmin=1e-10`` the first conversion runs through, so the ramp and power benches
+   use them. With a clock period of 38.4615 ns the stop was always exactly on the seventh rising edge,
+   and with 38.46 ns it was not, so the benches that run the logic use 38.46 ns (26.001 MHz).
 
 Operating point of the whole converter
    The operating point of the whole converter does not converge directly. ngspice gets there by source
    stepping after gmin stepping fails, which takes about 90 s of CPU at typical.
 
-Settle bench step
+Settle and sampler run times
    The settle bench first ran with a 20 ps maximum step and took about 10 minutes at typical, against a
-   budget of 1 minute. A 0.1 ns maximum step is enough to place the 0.5 LSB crossing, because the
-   bench interpolates between points.
+   budget of 1 minute. A 0.1 ns maximum step is enough to place the 0.5 LSB crossing. The sampler bench
+   sampled at 2 MS/s for 64 samples, which is 32 us of transient with all 18 drivers, and did not finish
+   in 30 minutes. A sample needs only its two-clock track phase and the hold edge after it, so the bench
+   now samples every third clock (7 cycles of a 948 kHz tone in 64 samples).
+
+Stress read from the start of the run
+   The settle and sampler benches first read device voltages over the whole run. Their operating points
+   are reached by gmin stepping, so the first points are no circuit state. Both now read stress only from
+   just before the first event.
+
+Driver
+------
+
+Overshoot on the boost delay node
+   At fast the driver stress reads 1.85 V, above the 1.32 V device limit. The worst node is
+   ``enable_slow``, the output of the long-channel inverter that delays the boost. Its output capacitance
+   is only that of one small gate, so its input edge couples through the 1 um long devices and pushes it
+   about 0.5 V beyond either rail for about 0.1 ns. The pass-gate control sees 1.46 V against the
+   boosted gate, and several internal stack nodes of the decode gates reach about 1.55 V. The case that
+   the driver was built for, the boosted gate against a plate coming up from avss, stays below 1.335 V
+   because the bottom of the boost capacitor is lifted slowly. This is not fixed yet, and the
+   driver_stress row is open.

@@ -67,10 +67,14 @@ changed and the run or test that shows it. Rows marked "open" are on the sign-of
    * - A vcm gate boosted to vcm + avdd sees about 1.8 V to a plate that is still at avss when the driver
        returns it to vcm, once a conversion
      - serious
-     - See the dac_driver notes in the design notes
-     - project row driver_stress at fast
+     - The bottom of the boost capacitor is lifted slowly through a long device, so the plate follows the
+       gate. The gate-to-plate voltage stays below 1.335 V at fast. Other driver nodes still overshoot
+       the device limit (see the design notes), so the row is open
+     - project row driver_stress at fast (open, 1.85 V)
    * - The device that ties capacitor 5 leaks into the top plate during conversion with a sign set by
        decision 6, about 0.77 LSB at fast_hot for 15 nA
      - serious
-     - The tie is two devices in series whose midpoint is held at vcm while not tracking
-     - leakage run of the bootstrap switch at fast_hot (design notes); model term by decision (open)
+     - The tie is two devices in series whose midpoint is held at vcm while not tracking. At fast_hot
+       the leakage into a top plate 0.1 V above vcm is 62.9 pA with plate 5 at avss and 63.0 pA at
+       vrefp, so the part set by decision 6 is 0.15 pA
+     - project row tie_leak at fast_hot; the model's leakage term by decision is open with the model
