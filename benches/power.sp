@@ -39,11 +39,11 @@ cd0 dout0 0 10f
 cdv dvalid 0 10f
 
 * solver options as in the ramp bench
-.option method=gear abstol=1e-9 gmin=1e-10 itl4=100 rshunt=1e10 klu
+.option method=gear abstol=1e-9 gmin=1e-10 itl4=100 rshunt=1e10 klu reltol=1e-4
 .control
 set num_threads=1
 save xavdd.source xvrefp.source xvcm.source v.xavdd.vsense#branch v.xdvdd.vsense#branch v.xvrefp.vsense#branch v.xvcm.vsense#branch xadc.track
-tran 2n 1.65u
+tran 1n 1.65u
 
 * the second conversion starts when track rises for it, at the falling edge of state 12
 let supply = v(xavdd.source)[0]

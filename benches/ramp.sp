@@ -45,11 +45,11 @@ cdv dvalid 0 10f
 * Without these the Newton iteration fails a few nanoseconds after some clock edges and the step
 * collapses against the supply network: a looser current tolerance, a larger gmin, more iterations
 * a step, a high-value shunt on every node, and the KLU solver.
-.option method=gear abstol=1e-9 gmin=1e-10 itl4=100 rshunt=1e10 klu
+.option method=gear abstol=1e-9 gmin=1e-10 itl4=100 rshunt=1e10 klu reltol=1e-4
 .control
 set num_threads=1
 save inp_source inn_source dvalid xadc.track dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-tran 2n 2.64u
+tran 1n 2.64u
 linearize inp_source inn_source dvalid xadc.track dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 set wr_singlescale
 wrdata ramp.txt inp_source inn_source xadc.track dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0

@@ -116,7 +116,7 @@ echo "ron_ohm = $&ron"
 * device voltages and junction bias of both switches
 * The operating point is reached by gmin stepping, so the first points are no circuit state and
 * both are read from 20 ns before the first track edge on.
-let stress_window = time gt v(first_read)[0] - v(period)[0]
+let stress_window = time gt (first_read - period)
 let device_volts = vector(168)
 let device_volts[0] = vecmax(abs(v(track)-v(xswitchp.track_n))*stress_window)
 let device_volts[1] = vecmax(abs(v(avss)-v(track))*stress_window)

@@ -43,19 +43,23 @@ Ramp far too slow with tight tolerances everywhere
    transient time. Every clock edge costs 100 to 180 timepoints, because the edge rings through the bond
    wires and the damped decoupling, and the 18 drivers add about half again to the cost of each Newton
    iteration. The whole converter runs at about 1 s of CPU per ns of transient at typical, so the ramp
-   bench converts four codes after the discarded one instead of ten, and the step may grow to 2 ns
-   between events. The ramp still needs far more than the 8 minutes of CPU planned for it (see the
+   bench converts four codes after the discarded one instead of ten. The ramp still needs far more than the 8 minutes of CPU planned for it (see the
    README for the measured time).
 
-Newton failure a few nanoseconds after a strobe
-   The whole converter stopped with "timestep too small" in the first conversion, at or a few ns after a
-   rising edge of the comparator clock, naming the board node of the avdd bond wire. The same run with
-   ideal supplies went through, and so did the logic alone. Gear, trapezoidal, KLU, ``rshunt`` and
-   ``reltol=1e-4`` each stopped at the same place. Once the Newton iteration fails, the step collapses to
-   about 1e-21 s, where the 100 nF board capacitor dominates the matrix and the step never recovers. With
-   ``abstol=1e-9`` and ``gmin=1e-10`` the first conversion runs through, so the ramp and power benches
-   use them. With a clock period of 38.4615 ns the stop was always exactly on the seventh rising edge,
-   and with 38.46 ns it was not, so the benches that run the logic use 38.46 ns (26.001 MHz).
+Newton failure on clock edges
+   The whole converter stopped with "timestep too small" in the first conversion, on or a few ns after
+   a rising clock edge. The Newton iteration fails at the edge, the step is cut until it reaches about
+   1e-21 s, and ngspice gives up naming the first node of the supply network. Which edge fails depends on
+   the step history, so a change of the stop time or of the maximum step moves the failure. Runs that
+   failed this way, all at typical: gear and trapezoidal integration, the KLU solver, ``rshunt``,
+   ``reltol=1e-4`` alone, ``abstol=1e-9`` with ``gmin=1e-10``, 100 ohm across each bond wire, a clock
+   with tanh edges and no breakpoints, and ideal supplies at the pins (which failed later, at 1.9 us).
+   The logic alone on an ideal supply ran 650 ns without failing. The combination in the ramp and power
+   benches (``reltol=1e-4``, ``abstol=1e-9``, ``gmin=1e-10``, ``itl4=100``, ``rshunt=1e10``, KLU and a
+   1 ns maximum step) is the first that ran the ramp through at typical. The cause inside the device
+   models is not found, and the ramp at the other corners may still stop this way (see the pending list).
+   With a clock period of 38.4615 ns the stop was always exactly on the seventh rising edge, so the
+   benches that run the logic use 38.46 ns (26.001 MHz).
 
 Operating point of the whole converter
    The operating point of the whole converter does not converge directly. ngspice gets there by source
@@ -67,6 +71,10 @@ Settle and sampler run times
    sampled at 2 MS/s for 64 samples, which is 32 us of transient with all 18 drivers, and did not finish
    in 30 minutes. A sample needs only its two-clock track phase and the hold edge after it, so the bench
    now samples every third clock (7 cycles of a 948 kHz tone in 64 samples).
+
+Sampler distortion
+   The sampler bench at typical reads -62.2 dBc of THD against the specification's -70 dBc, with an
+   on-resistance of 41 ohm at the top of the range. The cause is not analysed yet, and the row is open.
 
 Stress read from the start of the run
    The settle and sampler benches first read device voltages over the whole run. Their operating points

@@ -26,7 +26,26 @@ holds no input charge, which gives the DAC about 32 units of margin beyond the i
 
 ## Results
 
-RESULTS_TABLE
+Figures from single-bench runs on the schematic (`signoff sim signoff/sar_adc.toml BENCH --corner
+CORNER`, 2026-12-24 and 25), worst corner first where several were run. The whole sign-off in CI
+repeats every one of them.
+
+| Row | Limit | Result | Corner | Source |
+|---|---|---|---|---|
+| converts_typical (ramp code error after gain and offset) | at most 1 LSB | 0.29 LSB, end codes 13 and 1010 | typical | transistors and synthesised logic |
+| converts (every corner) | at most 1 LSB | stops with "timestep too small" at 1.49 us | slow_cold | transistors and synthesised logic |
+| first_code_after_reset | conversion 2 | 2 | typical | transistors and synthesised logic |
+| dac_settling | at most 20 ns | 5.86 ns | slow_cold | schematic array, transistor drivers |
+| sampler_thd | at most -70 dBc | -62.2 dBc | typical | schematic |
+| comparator_noise | at most 0.25 LSB rms | 0.128 LSB rms | fast, 125 C | schematic, estimate from .noise |
+| comparator_delay (project row) | at most 15 ns | 12.84 ns | slow_cold | schematic |
+| tie_leak (project row) | at most 1000 pA | 0.15 pA | fast_hot | schematic |
+| driver_stress (project row) | at most 1.32 V | 1.85 V | fast | schematic |
+| switch_stress (project row) | at most 1.32 V | 1.36 V | typical | schematic |
+| power | at most 250 uW | not measured before CI | typical | transistors |
+| sndr, sfdr, dnl, inl, model_agreement | | no figure, the model is not built | | model |
+
+The ramp at typical took 54 minutes of CPU (one thread), against the 8 minutes planned for it.
 
 ## Setup and use
 
@@ -37,6 +56,10 @@ installed. The project's Python packages are in `requirements.txt`.
 python3 -m pip install -r requirements.txt && make ramp    # the whole converter on a ramp at typical
 make test                                                  # pytest, then the whole sign-off
 ```
+
+The ramp bench starts from reset, discards the first conversion as the logic does, and converts four
+codes on a differential ramp from -1.0 V to +1.0 V. It prints each code and its input, and the largest
+code error after a best-fit gain and offset.
 
 `make ramp` synthesises the logic, writes it out as a transistor netlist and runs the ramp bench at
 typical. `make test` is what CI runs (`.ci/run` installs the packages first).
@@ -49,11 +72,26 @@ and holds each figure to the specification's limits, which sit in `signoff/sar_a
 exact copy of the locked file. Only a last line of SIGNOFF PASS is signed off. While rows are open the
 run ends in SIGNOFF OPEN, and `signoff/pending` lists each open row with its best figure and reason.
 
-CI_TIME
+A whole run simulates every bench at the corners of its rows, several at once, and takes well over an
+hour on 8 cores, because the ramp at each of the five corners is a transistor run of about an hour.
 
 ## What is not built or not met
 
-NOT_BUILT
+- The numpy model is not built, so the model rows (SNDR, SFDR, DNL, INL and the two stretch rows) and the
+  agreement between the model and the transistors have no figure yet.
+- The logic has no self-checking bench, no Icarus reset test and no OpenROAD flow yet, so its three
+  flow rows and its three bench rows have no figure.
+- The array is not drawn. The settling row runs on the schematic array with estimated wire loads.
+- None of the four planted faults is built, because each waits for the part that must catch it.
+- The driver stress row (a project row) is not met: some driver nodes overshoot the 1.32 V device
+  limit at fast (see the design notes).
+- The ramp bench needs far more CPU than the 8 minutes planned for it, and CI takes far longer than the
+  30 minutes aimed at.
+- The specification asks for the LU.b and wide-metal spacing rules to be measured by a script of the
+  project's own as well. The sign-off's DRC deck judges both and the project writes no check that the
+  sign-off makes, so that script is not written.
+
+Each open row is listed with its reason in `signoff/pending`.
 
 ## Repository
 
