@@ -73,8 +73,10 @@ Settle and sampler run times
    now samples every third clock (7 cycles of a 948 kHz tone in 64 samples).
 
 Sampler distortion
-   The sampler bench at typical reads -62.2 dBc of THD against the specification's -70 dBc, with an
-   on-resistance of 41 ohm at the top of the range. The cause is not analysed yet, and the row is open.
+   The sampler bench reads -62.2 dBc of THD at typical against the specification's -70 dBc, with an
+   on-resistance of 41 ohm at the top of the range, and -31.5 dBc at slow, -52.3 dBc at fast_hot and
+   -69.2 dBc at fast. At slow_cold it stops with "timestep too small". The cause is not analysed yet,
+   and the row is open.
 
 Stress read from the start of the run
    The settle and sampler benches first read device voltages over the whole run. Their operating points

@@ -26,23 +26,23 @@ holds no input charge, which gives the DAC about 32 units of margin beyond the i
 
 ## Results
 
-Figures from single-bench runs on the schematic (`signoff sim signoff/sar_adc.toml BENCH --corner
-CORNER`, 2026-12-24 and 25), worst corner first where several were run. The whole sign-off in CI
-repeats every one of them.
+Figures from single-bench runs (`signoff sim signoff/sar_adc.toml BENCH --corner CORNER`) and from the
+whole sign-off run of 2026-12-25 on a clean clone (sampler, switch stress and power), worst corner
+first where several were run.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
 | converts_typical (ramp code error after gain and offset) | at most 1 LSB | 0.29 LSB, end codes 13 and 1010 | typical | transistors and synthesised logic |
-| converts (every corner) | at most 1 LSB | stops with "timestep too small" at 1.49 us | slow_cold | transistors and synthesised logic |
+| converts (every corner) | at most 1 LSB | not simulated by the sign-off away from typical (it asks for `spice/sar_logic.sp`); a single-bench run stopped with "timestep too small" at 1.49 us | slow_cold | transistors and synthesised logic |
 | first_code_after_reset | conversion 2 | 2 | typical | transistors and synthesised logic |
 | dac_settling | at most 20 ns | 5.86 ns | slow_cold | schematic array, transistor drivers |
-| sampler_thd | at most -70 dBc | -62.2 dBc | typical | schematic |
+| sampler_thd | at most -70 dBc | -31.5 dBc (typical -62.2, fast -69.2, fast_hot -52.3; slow_cold stopped with "timestep too small") | slow | schematic |
 | comparator_noise | at most 0.25 LSB rms | 0.128 LSB rms | fast, 125 C | schematic, estimate from .noise |
 | comparator_delay (project row) | at most 15 ns | 12.84 ns | slow_cold | schematic |
 | tie_leak (project row) | at most 1000 pA | 0.15 pA | fast_hot | schematic |
 | driver_stress (project row) | at most 1.32 V | 1.85 V | fast | schematic |
-| switch_stress (project row) | at most 1.32 V | 1.36 V | typical | schematic |
-| power | at most 250 uW | not measured before CI | typical | transistors |
+| switch_stress (project row) | at most 1.32 V | 1.44 V | fast | schematic |
+| power | at most 250 uW | 61.0 uW (analog 21.6, logic 37.1, vrefp 2.4) | typical | transistors and synthesised logic |
 | sndr, sfdr, dnl, inl, model_agreement | | no figure, the model is not built | | model |
 
 The ramp at typical took 54 minutes of CPU (one thread), against the 8 minutes planned for it.
@@ -72,8 +72,10 @@ and holds each figure to the specification's limits, which sit in `signoff/sar_a
 exact copy of the locked file. Only a last line of SIGNOFF PASS is signed off. While rows are open the
 run ends in SIGNOFF OPEN, and `signoff/pending` lists each open row with its best figure and reason.
 
-A whole run simulates every bench at the corners of its rows, several at once, and takes well over an
-hour on 8 cores, because the ramp at each of the five corners is a transistor run of about an hour.
+A whole run simulates every bench at the corners of its rows, several at once. On a clean clone on
+2026-12-25 `.ci/run` took 3,114 s on 8 cores after installation and ended in SIGNOFF OPEN. The ramp ran
+at typical only, since the sign-off did not simulate it at the other corners (see below). With the ramp
+at all five corners, each about an hour of CPU, CI will take longer still.
 
 ## What is not built or not met
 
@@ -87,6 +89,11 @@ hour on 8 cores, because the ramp at each of the five corners is a transistor ru
   limit at fast (see the design notes).
 - The ramp bench needs far more CPU than the 8 minutes planned for it, and CI takes far longer than the
   30 minutes aimed at.
+- The ramp does not run at the corners other than typical in the sign-off, which asks there for a
+  schematic of the logic at `spice/sar_logic.sp` while the configuration gives the logic only as a
+  built netlist. At slow_cold a single-bench run stopped with "timestep too small".
+- The sampler's THD misses the specification at every corner, and the sampler stops with "timestep too
+  small" at slow_cold.
 - The specification asks for the LU.b and wide-metal spacing rules to be measured by a script of the
   project's own as well. The sign-off's DRC deck judges both and the project writes no check that the
   sign-off makes, so that script is not written.
