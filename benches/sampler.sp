@@ -77,7 +77,7 @@ vfirst_read first_read 0 {start+track_high+clock/2}
 vperiod period 0 {period}
 vprobe_time probe_time 0 {start+track_high-5n+10*period}
 
-* solver options as in the ramp bench
+* solver options of the ramp bench, without its reltol=1e-4
 .option method=gear abstol=1e-9 gmin=1e-10 itl4=100 rshunt=1e10 klu
 .control
 set num_threads=1

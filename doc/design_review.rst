@@ -63,7 +63,7 @@ changed and the run or test that shows it. Rows marked "open" are on the sign-of
    * - CI would take about 40 minutes
      - moderate
      - A CPU budget for each bench and a ramp of four codes after the discarded one. The ramp still takes
-       about 54 minutes of CPU at typical, so CI takes well over an hour (open)
+       about 54 minutes on one thread at typical, so CI takes well over an hour (open)
      - CI time in the README
    * - A vcm gate boosted to vcm + avdd sees about 1.8 V to a plate that is still at avss when the driver
        returns it to vcm, once a conversion

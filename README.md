@@ -45,7 +45,8 @@ first where several were run.
 | power | at most 250 uW | 61.0 uW (analog 21.6, logic 37.1, vrefp 2.4) | typical | transistors and synthesised logic |
 | sndr, sfdr, dnl, inl, model_agreement | | no figure, the model is not built | | model |
 
-The ramp at typical took 54 minutes of CPU (one thread), against the 8 minutes planned for it.
+The ramp at typical ran for 54 minutes on one thread (wall time, with all 8 cores busy), against the 8
+minutes of CPU planned for it.
 
 ## Setup and use
 
