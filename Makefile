@@ -3,12 +3,13 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIG := signoff/sar_adc.toml
+CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all rtl tables array ramp pytest signoff test clean
+.PHONY: all rtl tables array layout ramp pytest signoff test clean
 
 all: rtl
 
-rtl: build/sar_logic.spice
+rtl: build/sar_logic.spice build/logic_cosim.vvp
 
 build/sar_logic.json: rtl/sar_logic.sv flow/synth.tcl
 	mkdir -p build
@@ -17,9 +18,20 @@ build/sar_logic.json: rtl/sar_logic.sv flow/synth.tcl
 build/sar_logic.spice: build/sar_logic.json flow/netlist_spice.py
 	$(PYTHON) flow/netlist_spice.py $< $@
 
+# gate-level logic for the co-simulated benches; the kit's specify blocks are left out, which
+# Icarus reports once a cell
+build/logic_cosim.vvp: build/sar_logic.json benches/logic_cosim.v
+	iverilog -gno-specify -o $@ -s logic_cosim benches/logic_cosim.v build/sar_logic.v \
+		$(CELL_VERILOG)/sg13g2_stdcell.v $(CELL_VERILOG)/sg13g2_udp.v 2>build/logic_cosim.log
+
 # the array netlist is committed; this rewrites it from its generator
 array:
 	$(PYTHON) spice/gen_cdac.py
+
+layout: build/layout/cdac.gds
+
+build/layout/cdac.gds: layout/cdac.py
+	$(PYTHON) layout/cdac.py
 
 tables:
 	$(PYTHON) sizing/gmid.py
@@ -31,7 +43,8 @@ ramp: rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
+	signoff run signoff/cdac.toml
 	signoff run $(CONFIG)
 
 test: pytest signoff

@@ -83,6 +83,45 @@ Stress read from the start of the run
    are reached by gmin stepping, so the first points are no circuit state. Both now read stress only from
    just before the first event.
 
+Co-simulated logic at half the clock rate
+   The first co-simulated ramp ran its logic at half the clock rate: track stayed high for four cycles
+   and the comparator clock had a period of two. d_cosim hands the first node of each SPICE vector to
+   the top bit of the Verilog vector, so the clock had landed on the ``dec`` pin and the comparator's
+   output had become the clock. The wrapper ``benches/logic_cosim.v`` now packs its pins in the order
+   that the deck lists them, and a plain Icarus run of the same netlist showed the 13-cycle conversion
+   before the co-simulation was trusted.
+
+Icarus and the kit's cell models
+   Icarus prints "sorry: ifnone with an edge-sensitive path" for every cell even with
+   ``-gno-specify``, and then stops on ``ihp_mux2`` because the kit keeps its primitives in a second
+   file. With ``sg13g2_udp.v`` added the netlist compiles, and the messages are kept in
+   ``build/logic_cosim.log``.
+
+Ramp at the default tolerance
+   The co-simulated ramp runs about twice as fast with ngspice's default ``reltol`` (25 s against 44 s
+   for the first 400 ns at typical), and gave the same codes as far as it went, but it stopped at
+   2.91 us with "timestep too small". The ramp keeps ``reltol=1e-4``.
+
+CPU time from ngspice
+   ngspice 45's ``rusage`` prints elapsed time, not CPU time, on this build. The ramp command reads the
+   CPU time of its finished ngspice runs from the operating system instead.
+
+Mismatch
+--------
+
+Comparator offset read on a coarse ramp
+   The first offset bench stepped the input by 0.5 mV a strobe over ±16 mV and gave exactly the same
+   trip point for two seeds, because the offsets were smaller than one step. The bench now runs a
+   coarse ramp of 2 mV a strobe to find the trip point and then a fine ramp of 0.25 mV a strobe around
+   it, in the same run, so the mismatch draw stays the same.
+
+Unit sigma from one side of the array
+   Fitting the unit sigma to each side's weights gave 1.5% to 2.0% against the kit's 0.625%. Capacitor 8
+   read about 0.5 LSB heavy on the P side and 0.5 LSB light on the N side in both seeds, because the
+   junctions on the top plate shrink as that plate rises and grow as it falls, so a large step is
+   stretched on one side and shortened on the other. The differential weights cancel this to first
+   order, and the fit now uses them with the variance of an average of two halves.
+
 Driver
 ------
 

@@ -1,0 +1,66 @@
+"""Post scripts of the mismatch benches on synthetic records with known answers."""
+
+import numpy as np
+import pytest
+
+from benches import comparator_offset_post, dac_mismatch_post
+from model import dac
+
+VDD = 1.2
+PERIOD = 38.46e-9
+
+
+def comparator_record(trip, strobes=32, start=-4e-3, step=0.25e-3):
+    """Strobes at 26 MHz on a ramp that rises step a strobe; the flip-flop output follows the sign against trip."""
+    time = np.arange(0, (strobes + 1) * PERIOD, 0.1e-9)
+    ramp = start + step * np.floor(time / PERIOD + 0.5)
+    clock = np.where((time % PERIOD) < PERIOD / 2, VDD, 0.0)
+    decided = np.zeros_like(time)
+    for index in range(strobes):
+        at = (index + 0.5) * PERIOD + 1e-9
+        decided[time >= at] = VDD if start + step * index > trip else 0.0
+    return np.column_stack([time, 0.5 + ramp / 2, 0.5 - ramp / 2, clock, decided])
+
+
+@pytest.mark.parametrize("trip", [-1.3e-3, 0.6e-3])
+def test_trip_point_of_a_known_offset(trip):
+    found, flips = comparator_offset_post.trip_point(comparator_record(trip), VDD)
+    assert found == pytest.approx(trip, abs=0.13e-3)
+    assert flips == 1
+
+
+def test_trip_point_outside_the_ramp_fails():
+    with pytest.raises(ValueError, match="outside its span"):
+        comparator_offset_post.trip_point(comparator_record(10e-3), VDD)
+
+
+def dac_record(p_steps, n_steps):
+    """Top plates that move by each capacitor's step while its control is high, largest first."""
+    time = np.arange(0, 840e-9, 0.2e-9)
+    topp = np.full_like(time, 0.5)
+    topn = np.full_like(time, 0.5)
+    controls = []
+    for order, capacitor in enumerate(range(8, -1, -1)):
+        high = (time >= 120e-9 + order * 80e-9) & (time < 160e-9 + order * 80e-9)
+        topp += np.where(high, p_steps[capacitor], 0.0)
+        topn -= np.where(high, n_steps[capacitor], 0.0)
+        controls.append(np.where(high, VDD, 0.0))
+    return np.column_stack([time, topp, topn] + controls)
+
+
+def test_steps_of_a_known_array():
+    p_steps = dac.UNITS * 0.5 / 512
+    n_steps = dac.UNITS * 0.5 / 520
+    n_steps[3] *= 1.02
+    by_side = dac_mismatch_post.steps(dac_record(p_steps, n_steps), VDD)
+    assert by_side[0] == pytest.approx(p_steps, rel=1e-6)
+    assert by_side[1] == pytest.approx(n_steps, rel=1e-6)
+    weights = dac.normalised_weights(by_side[1])
+    assert weights[3] / weights[2] == pytest.approx(2.04, rel=1e-6)
+
+
+def test_a_missing_step_fails():
+    record = dac_record(dac.UNITS * 1e-3, dac.UNITS * 1e-3)
+    record[:, 3 + 4] = 0.0
+    with pytest.raises(ValueError, match="capacitor 4"):
+        dac_mismatch_post.steps(record, VDD)
