@@ -126,11 +126,71 @@ Driver
 ------
 
 Overshoot on the boost delay node
-   At fast the driver stress reads 1.85 V, above the 1.32 V device limit. The worst node is
-   ``enable_slow``, the output of the long-channel inverter that delays the boost. Its output capacitance
-   is only that of one small gate, so its input edge couples through the 1 um long devices and pushes it
-   about 0.5 V beyond either rail for about 0.1 ns. The pass-gate control sees 1.46 V against the
-   boosted gate, and several internal stack nodes of the decode gates reach about 1.55 V. The case that
-   the driver was built for, the boosted gate against a plate coming up from avss, stays below 1.335 V
-   because the bottom of the boost capacitor is lifted slowly. This is not fixed yet, and the
-   driver_stress row is open.
+   The first driver, one a plate with 91 devices, read 1.85 V of device stress at fast. The worst node
+   was the output of the long-channel inverter that delayed the boost, whose input edge coupled through
+   the 1 um devices and pushed it about 0.5 V beyond either rail. That driver was replaced by one driver
+   a capacitor pair of 30 MOS, which has no long-channel inverter in a signal path.
+
+Plates swapped between live rails at the return
+   A pair that was pulled down returns when lo falls. That change reached the plate switches at once,
+   while the rail enables still waited on the XOR and its inverter, so for about 0.3 ns each plate was
+   pulled toward the wrong reference and kicked the other pairs through the top plates. The direction
+   now reaches the plate switches through an rppd RC of about 0.45 ns, longer than the 0.2 ns that the
+   enables need to turn off and shorter than the break-before-make delay.
+
+Long-channel stack device kicking its own node
+   The first vcm request gate set the release delay with a 2 um long PMOS in a two-high stack. When its
+   gate moved, its channel charge drove the floating stack node to -1.9 V. The stack is now two short
+   devices, and the release delay comes from an RC on rel alone (50 kohm rppd and 60 fF cap_cmim).
+
+Boost charge lost before the pass device opened
+   With the bottom of the boost capacitor on the slow request node, the bottom rose while the pass
+   device was still off, the charging PMOS clamped the top at avdd plus a threshold, and the boost came
+   out weak. The pass device now opens as soon as the request rises, and the bottom follows the request
+   through 20 kohm, so the gate is boosted about one plate-settling time after the short.
+
+Pass gate left floating
+   Pulling the pass gate to the capacitor bottom leaves it floating once bottom and request are equal,
+   and the top node then pushed it 0.3 to 0.4 V above avdd, forward-biasing a junction. The pass gate is
+   now pulled to vcm, and its pull-up sits in the boost well.
+
+Weak boost on the small pairs at slow_cold
+   With fixed-size pass and discharge devices, the gate of pair 0 reached only 1.02 V at slow_cold, its
+   plates took 75 ns to return, and the first step read 32.7 ns. Those devices now scale with the
+   weight and their load is counted in the boost capacitor. The gate reaches vcm + 0.68 to 0.75 avdd at
+   slow_cold and the first step settles in 9.6 ns on the schematic array.
+
+Bottom plates pushed beyond the rails when track rises
+   The logic raises track on the same clock edge that returns the pairs. The sampling switch pulls the
+   top plates to the new input about 0.3 ns later, at about 1.5 V/ns, while the bottom plates are still
+   between the rails and the short, so plates at vrefp or avss are pushed up to 0.4 V beyond the rails
+   at slow_cold. Closing the short and the unboosted vcm switches within 0.3 ns of the enables brings
+   the stress at fast to 1.39 V and the forward bias to 0.14 V. A scratch run with the return half a
+   clock before track gave 1.35 V and 0.15 V, and there the avdd pin itself overshoots to 1.325 V at
+   fast. Both rows stay open (see the pending list).
+
+Array
+-----
+
+Top-plate parasitic of the first layout
+   The first layout put an avss Metal5 mesh in every gap and Metal4 shields under the row gaps. Its
+   top-plate parasitic was 5.0% (116 fF a side), because the TopMetal1 stripes saw avss close below. The
+   mesh and the shields were removed, only a Metal5 frame was kept, and the plates were made 3.2 um tall
+   so that the row gaps shrank to 0.4 um. The parasitic is now 1.75% to 2.08% over the corners.
+
+Edge columns short of coupling
+   The extraction showed each unit of an outer column 0.020 fF short of its top-to-bottom coupling,
+   because that share comes from the next stripe and a dummy has none. All outer columns carry bit 8, so
+   this gave -0.13 LSB on bit 8. The outer stripes are widened by 0.45 um towards the dummies, and the
+   residual is at most 0.035 LSB on any bit.
+
+Wiring of the small bits
+   The bottom-plate wiring of the small bits was 3 to 7 times their MIM capacitance, from 0.2 um lines
+   at 0.25 um spacing in the centre columns and buses that ran to the array edge, and plates of bits 3
+   and 1 took 17 ns to settle at typical. The lines now alternate between Metal3 and Metal2, bits 2 to 0
+   and the vcm unit sit at the south end, and each bus spans only its own lines, so the wiring is at most
+   1.5 times the MIM and the plates settle in 8.6 ns.
+
+TopMetal1 width of the middle dummy column
+   The middle dummy column's TopMetal1 was once 1.26 um wide, below the 1.64 um minimum of TM1.a. It is
+   now 1.64 um.

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed once before design work, by reading and hand calculation, and a second set of cases
-was raised later against the plan. Each row below is a failing case that held for the plan, with what we
+The plan was reviewed once before design work, by reading and hand calculation, a second set of cases
+was raised later against the plan, and a third round followed the first whole converter. Each row below is a failing case that held for the plan, with what we
 changed and the run or test that shows it. Rows marked "open" are on the sign-off's pending list.
 
 .. list-table::
@@ -62,16 +62,9 @@ changed and the run or test that shows it. Rows marked "open" are on the sign-of
      - project row first_code_after_reset, ramp from reset
    * - CI would take about 40 minutes
      - moderate
-     - A CPU budget for each bench and a ramp of four codes after the discarded one. The ramp still takes
-       about 54 minutes on one thread at typical, so CI takes well over an hour (open)
-     - CI time in the README
-   * - A vcm gate boosted to vcm + avdd sees about 1.8 V to a plate that is still at avss when the driver
-       returns it to vcm, once a conversion
-     - serious
-     - The bottom of the boost capacitor is lifted slowly through a long device, so the plate follows the
-       gate. The gate-to-plate voltage stays below 1.335 V at fast. Other driver nodes still overshoot
-       the device limit (see the design notes), so the row is open
-     - project row driver_stress at fast (open, 1.85 V)
+     - A CPU budget for each bench. The whole-converter ramp carries its logic in co-simulation and takes
+       about 8 minutes of CPU a corner
+     - CPU times and CI time in the README
    * - The device that ties capacitor 5 leaks into the top plate during conversion with a sign set by
        decision 6, about 0.77 LSB at fast_hot for 15 nA
      - serious
@@ -79,3 +72,51 @@ changed and the run or test that shows it. Rows marked "open" are on the sign-of
        the leakage into a top plate 0.1 V above vcm is 62.9 pA with plate 5 at avss and 63.0 pA at
        vrefp, so the part set by decision 6 is 0.15 pA
      - project row tie_leak at fast_hot; the model's leakage term by decision is open with the model
+   * - At fast a vcm gate boosted to vcm + avdd reaches Vgs of 1.47 to 1.51 V in the dip of the first
+       step, and 1.82 V to a plate returning from avss
+     - serious
+     - One driver per pair, boost near vcm + 0.85 avdd, and the pair's plates shorted before they close
+       onto vcm
+     - project rows driver_stress and driver_junction at fast over a whole conversion (open, see the
+       pending list)
+   * - Drivers of 40 devices put the converter over its simulation budget
+     - serious
+     - One driver per pair of 30 MOS, and the logic in co-simulation, so the ramp holds about 420 MOS
+     - ramp CPU time at typical and slow_cold in the README
+   * - The bench budgets leave out what the benches simulate
+     - serious
+     - Sampler at about 100 ns a sample, the bootstrap fault aimed at the short switch bench, ramp and
+       agreement in one command bench
+     - CI time in the README
+   * - A fixed-seed row on the worst weight error fails for good on a correct array
+     - serious
+     - The row reads the rms code error that each seed's weights give over a full-scale sine, and the
+       unit sigma fitted to the weights
+     - project rows dac_mismatch and dac_unit_sigma
+   * - Hold leakage at fast_hot through the cross-coupled dummy, 3.3 mV in 19 ns
+     - serious
+     - A T switch whose midpoint is tied to vcm in hold, and no dummy
+     - project row hold at fast_hot, ramp at fast_hot
+   * - The first sampling switch measured 37.8 kohm at slow_cold and compressed its samples at slow
+     - serious
+     - The classic bootstrapped switch
+     - project row switch_ron at every corner, sampler_thd
+   * - The charging PMOS of the classic switch is forward-biased for inputs near 0 V at fast
+     - moderate
+     - Its n-well is taken from the higher of avdd and the boosted node by a cross-coupled pair, and the
+       same in the vcm boost of the driver
+     - project rows switch_junction and driver_junction at fast
+   * - Pair 5 reaching vcm before the switch gate falls leaves the top plate on a divider
+     - moderate
+     - The release of pair 5 is delayed by an RC inside the driver, at least 1 ns at fast
+     - project row driver_release_delay at fast, sampler at slow_cold and fast
+   * - Co-simulation removes the logic's load from dvdd
+     - moderate
+     - The power bench keeps the logic as transistors and prints the avdd and dvdd deviation at each
+       strobe
+     - power bench at typical
+   * - The kit has no Liberty at slow_cold or fast_hot for the bridge delays
+     - moderate
+     - The ramp measures the kit's flip-flop and buffer at its own corner before each run
+     - ramp at every corner (it prints bridge_delay_ns)
+
