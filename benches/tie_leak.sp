@@ -5,7 +5,6 @@ vavdd avdd 0 {vdd}
 vvcm vcm 0 {vcm}
 vtrack track 0 0
 vin vin 0 {vcm}
-vinx vinx 0 {vcm}
 
 * Each top plate is held 0.1 V above vcm, as early in a conversion, and plate 5 sits at avss on
 * one switch and at vrefp on the other, as after a decision 6 of 1 and of 0.
@@ -13,8 +12,8 @@ vtoplow toplow 0 {vcm+0.1}
 vtophigh tophigh 0 {vcm+0.1}
 vbotlow botlow 0 0
 vbothigh bothigh 0 {vref}
-xlow vin vinx toplow botlow track vcm avdd 0 bootstrap_switch
-xhigh vin vinx tophigh bothigh track vcm avdd 0 bootstrap_switch
+xlow vin toplow botlow track vcm avdd 0 bootstrap_switch
+xhigh vin tophigh bothigh track vcm avdd 0 bootstrap_switch
 
 .control
 set num_threads=1

@@ -1,87 +1,96 @@
-* bootstrap_switch: bootstrapped sampling switch of one side, with the tie of capacitor 5
-.subckt bootstrap_switch vin vinx top bot5 track vcm avdd avss
+* bootstrap_switch: bootstrapped T sampling switch of one side, with the tie of capacitor 5
+.subckt bootstrap_switch vin top bot5 track vcm avdd avss
 
-* track input
-XMBN track_n track avss avss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ small load on track
-XMBP track_n track avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ small load on track
+* clock
+XMHN hold track avss avss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives the discharge gate
+XMHP hold track avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives the discharge gate
+XCH hold avss cap_cmim w=3.6u l=3.6u $ 20 fF, against the edges coupled back from the discharge
+XMKN kick hold avss avss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds kick against the pass stack
+XMKP kick hold avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ holds kick against the pass stack
+XCK kick avss cap_cmim w=3.6u l=3.6u $ 20 fF, against the edges coupled back from the pass stack
 
-* non-overlapping sample and hold
-* In each stack the input that turns off first sits at the rail, so the inner node is never left
-* floating when the second input couples into it.
-* Sample falls before hold rises, so the gate discharge starts five stages after track. On the rising
-* edge sample waits for hold_both, so the boost capacitor never discharges into the gate pull-down.
-XMS1N sample_raw track_n avss avss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ sampling edge path
-XMS2N sample_raw hold_both avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ min size
-XMS1P sample_stack track_n avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ stacked, rise near the fall
-XMS2P sample_raw hold_both sample_stack avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ stacked, rise near the fall
-XMH1N hold_raw track avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ min size
-XMH2N hold_raw sample_raw avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ min size
-XMH1P hold_stack track avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ stacked, sampling edge path
-XMH2P hold_raw sample_raw hold_stack avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ stacked, sampling edge path
+* bottom reset, late on both edges
+* It must not pull on the input before the gate is down, nor let go of the bottom before the gate
+* is up, or the boost pushes the bottom below avss.
+XMD1N delay_n kick avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ min size, delay
+XMD1P delay_n kick avdd avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ min size, delay
+XCD1 delay_n avss cap_cmim w=8.1u l=8.1u $ 0.1 pF
+XMD2N delay delay_n avss avss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ min size, delay
+XMD2P delay delay_n avdd avdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ min size, delay
+XCD2 delay avss cap_cmim w=8.1u l=8.1u $ 0.1 pF
+XMRN reset delay avss avss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ holds reset against the bottom edge through XMCB
+XMRP reset delay avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ holds reset against the bottom edge through XMCB
+XCRS reset avss cap_cmim w=5.2u l=5.2u $ 41 fF
 
-* phase drivers
-XMP1N sample_n sample_raw avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ min size
-XMP1P sample_n sample_raw avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ min size
-XMP2N sample sample_n avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ two 1 um gates
-XMP2P sample sample_n avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ two 1 um gates
-XMP3N hold_n hold_raw avss avss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ fans out to the hold driver
-XMP3P hold_n hold_raw avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ fans out to the hold driver
-XMP4N hold hold_n avss avss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 6 um discharge gate at the sampling edge
-XMP4P hold hold_n avdd avdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 6 um discharge gate at the sampling edge
+* midpoint ties, about 40 ns into hold
+* A midpoint at vcm puts 0.5 V across an off device whose gate is at its source when the top plate
+* holds a full-scale sample, and at ff and 125 C that leaks a millivolt before the first comparison.
+* Left floating, the midpoint stays at the held input, so the ties close only once the first DAC step,
+* one clock after the sample, has moved the plate away from avss. They open first when tracking starts.
+XRR hold ramp avss rppd w=0.5u l=24u b=7 $ 100 kohm, with 0.62 pF 39 ns to the inverter threshold at fast_hot
+XCR ramp avss cap_cmim w=20.4u l=20.4u $ 0.62 pF
+XMRC ramp track avss avss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ empties the ramp within 1 ns
+XMIN1 ramp_n ramp avss avss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds ramp_n against the tie edge
+XMIP1 ramp_n ramp avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds ramp_n against the tie edge
+* Ratioed rather than stacked: track pulls the ties off against the weak pull-up for the nanosecond
+* the ramp takes to empty, and no inner stack node is left floating against the edges.
+XMTN1 tie track avss avss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ overrides XMTP
+XMTN2 tie ramp_n avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ min size
+XMTP tie ramp_n avdd avdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak pull-up
+XCT tie avss cap_cmim w=3.6u l=3.6u $ 20 fF, keeps the edges of the ties' neighbours off the tie
 
-* late hold, for the charge pump and the tie midpoint
-XML1N hold_delay_n hold avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ min size, delay
-XML1P hold_delay_n hold avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ min size, delay
-XML2N hold_delay hold_delay_n avss avss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ two NAND gates
-XML2P hold_delay hold_delay_n avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ two NAND gates
-XML3N hold_both_n hold_delay late_stack avss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ stacked, min size
-XML4N late_stack hold avss avss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ stacked, min size
-XML3P hold_both_n hold avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ min size
-XML4P hold_both_n hold_delay avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ min size
-XML5N hold_both hold_both_n avss avss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ pump capacitor and two gates
-XML5P hold_both hold_both_n avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ pump capacitor and two gates
+* boost capacitor and its charge
+XCB boost_top boost_bottom cap_cmim w=28u l=28u $ 1.2 pF, gate drive 0.9 avdd against the T's gate load
+XMCT boost_top gate avdd well sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ recharges within one clock
+XMCB boost_bottom reset avss avss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ holds the bottom near avss while the gate rises
 
-* charge pump for the top-plate charge device
-* The device that charges the top of the boost capacitor is an NMOS on a doubled gate, because a PMOS
-* there would need its well at avdd below vin = 0.2 V and at the boosted node above it.
-XMQ1 avdd pump_b pump_a avss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ clamps the low pump node at the edge
-XMQ2 avdd pump_a pump_b avss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ clamps the low pump node at the edge
-XCQ1 pump_a hold_both cap_cmim w=5u l=5u $ 38 fF, pump_a near 2 avdd
-XCQ2 pump_b hold_both_n cap_cmim w=5u l=5u $ 38 fF, pump_b near 2 avdd
-XMCT avdd pump_a boost_top avss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ charges 0.4 pF within 10 ns
-
-* boost capacitor
-XCB boost_top boost_bottom cap_cmim w=16.3u l=16.3u $ 0.4 pF, gate drive about 0.85 avdd
-XMCB boost_bottom hold avss avss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ min length, charges in hold
+* well at the higher of avdd and the capacitor top
+XMWA well boost_top avdd well sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ catches the well when the top dips
+XMWB well avdd boost_top well sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ follows the top up
 
 * boost loop
+* The pass gate turns off straight from track, ahead of the gate discharge, and on only after kick,
+* once the discharge is off. XMPO2 holds it at avdd until the kick has taken over, or the edges of
+* track and kick would lift it above avdd.
+XMTG gate pass boost_top boost_top sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ gate up within 1 ns
 XMIN boost_bottom gate vin avss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ lifts the capacitor within 1 ns
-XMTG gate boost_gate boost_top boost_top sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ gate rise within 1 ns
-XMFG boost_gate gate boost_bottom avss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds the PMOS on
-XMKG boost_gate sample boost_bottom avss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ kick at the start of tracking
-XMOG boost_gate sample avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ PMOS off in hold
+XMPF pass gate boost_bottom avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds the pass gate on
+XMPK1 pass track pass_stack avss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ two-high stack, outruns XMPO2
+XMPK2 pass_stack kick boost_bottom avss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ two-high stack, outruns XMPO2
+XMPO pass track avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ overrides the hold of the pass gate
+XMPO2 pass delay avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ loses to the kick stack
 
-* gate discharge
-* The cascode keeps the boosted gate off the lower device, and is wider than it so that its own
-* drain-source voltage stays below avdd while the gate comes down.
-XMDC gate avdd discharge avss sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ 3x XMD, Vds below 1.32 V
-XMD discharge hold avss avss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ gate down in 0.15 ns
-XMDH discharge hold avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ min size, holds the cascode source
+* gate discharge through two cascodes
+* The upper cascode's gate is the capacitor top, which falls with the gate, so its source follows
+* the gate a threshold down and no device of the stack sees more than about a threshold plus avdd/2.
+XMDU gate boost_top upper avss sg13_lv_nmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ wide, small overdrive as a follower
+XMDC upper avdd discharge avss sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ 4x XMD
+XMD discharge hold avss avss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ gate down in 0.3 ns
+XMDH discharge hold avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds the stack off while tracking
+XCDS discharge avss cap_cmim w=3.6u l=3.6u $ 20 fF, keeps the hold edge from lifting the stack above avdd
 
-* sampling switch and dummy
-XMSW vin gate top avss sg13_lv_nmos w=24u l=0.13u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u $ 60 ohm at slow, min length for leakage
-XMDU vinx avss top avss sg13_lv_nmos w=24u l=0.13u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u $ as the switch, cancels feedthrough
+* T switch
+* The input device turns off a nanosecond after the one on the top plate, and slowly, so the channel
+* charge of both goes back to the input and the midpoint stays at the held input. A midpoint pushed
+* below the top plate would turn the top device back on.
+XRG gate gate_in avss rppd w=0.5u l=19u $ 10 kohm, 1 ns on the input device's gate
+XMS1 vin gate_in middle avss sg13_lv_nmos w=40u l=0.13u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u $ 30 ohm at slow_cold
+XMS2 middle gate top avss sg13_lv_nmos w=24u l=0.13u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u $ 50 ohm at slow_cold, narrow for leakage
+XCM middle avss cap_cmim w=16.3u l=16.3u $ 0.4 pF, keeps the gate edges off the midpoint
+* After the input device is off, reset lifts the midpoint by about 40 mV, as much as pair 5 lifts a
+* top plate sampled near avss, so the top device then has almost no drain voltage.
+XCMK middle reset cap_cmim w=4u l=4u $ 25 fF
+XMSM middle tie vcm avss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ sinks the leakage of XMS1
 
 * tie of capacitor 5
-* Two devices in series with the midpoint at vcm in hold, so the one on top sees almost no drain
-* voltage whether bot5 sits at avss or at vrefp.
 XMT1 top gate tie_mid avss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ only bot5 wiring to charge
 XMT2 tie_mid gate bot5 avss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ only bot5 wiring to charge
-XMTH tie_mid hold_both vcm avss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ min size, sinks the leakage of XMT2
+XMTM tie_mid tie vcm avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ min size, sinks the leakage of XMT2
 
 * estimated wire loads
 xwgate gate avss cparasitic c=8f
 xwtop boost_top avss cparasitic c=5f
 xwbottom boost_bottom avss cparasitic c=5f
-xwmid tie_mid avss cparasitic c=2f
+xwmiddle middle avss cparasitic c=3f
+xwtie tie_mid avss cparasitic c=2f
 .ends bootstrap_switch
