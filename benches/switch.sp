@@ -107,13 +107,16 @@ while k < 11
 end
 echo "ron_ohm = $&ron_ohm"
 
-* track's falling 50% point to the gate below vin + 0.3 V, at both sampling edges
-let gate_over = v(xswitch.gate) - v(vin) - 0.3
+* track's falling 50% point to the gate halfway down from its tracking level to the input, at both
+* sampling edges
+let gate_over = v(xswitch.gate) - v(vin)
 let gate_delay_ns = 0
 let edge = 1
 while edge < 3
   meas tran track_fall when v(track)=$&half fall=$&edge
-  meas tran gate_fall when gate_over=0 fall=1 from=$&track_fall
+  meas tran gate_tracking find gate_over at=$&track_fall
+  let gate_half = gate_tracking/2
+  meas tran gate_fall when gate_over=$&gate_half fall=1 from=$&track_fall
   let delay = (gate_fall - track_fall)*1e9
   echo "sampling edge $&edge: gate $&delay ns after track"
   let gate_delay_ns = (gate_delay_ns + delay + abs(gate_delay_ns - delay))/2

@@ -75,8 +75,8 @@ Settle and sampler run times
 Sampler distortion
    The sampler bench reads -62.2 dBc of THD at typical against the specification's -70 dBc, with an
    on-resistance of 41 ohm at the top of the range, and -31.5 dBc at slow, -52.3 dBc at fast_hot and
-   -69.2 dBc at fast. At slow_cold it stops with "timestep too small". The cause is not analysed yet,
-   and the row is open.
+   -69.2 dBc at fast. At slow_cold it stops with "timestep too small". The switch was redesigned (see
+   Sampling switch below).
 
 Stress read from the start of the run
    The settle and sampler benches first read device voltages over the whole run. Their operating points
@@ -121,6 +121,59 @@ Unit sigma from one side of the array
    junctions on the top plate shrink as that plate rises and grow as it falls, so a large step is
    stretched on one side and shortened on the other. The differential weights cancel this to first
    order, and the fit now uses them with the variance of an average of two halves.
+
+Sampling switch
+---------------
+
+First switch off at slow_cold
+   The first switch charged its boost capacitor through an NMOS on a pumped gate and cancelled its
+   feedthrough with a cross-coupled dummy. Its on-resistance was 41 ohm at typical, 64 ohm at slow and
+   37.8 kohm at slow_cold, where the pump no longer lifted the charging gate, and the dummy leaked
+   3.3 mV from a full-scale sample within 19 ns at fast_hot. It was replaced by the classic bootstrap: a
+   PMOS charges the capacitor top, with its well at the higher of avdd and that top through a
+   cross-coupled pair, and the switch is a T whose midpoint is tied to vcm in hold, with no dummy. The
+   switch bench now reads 44.5 ohm at fast to 88.6 ohm at slow over inputs of 0 to 1.0 V (signoff sim
+   switch at the five corners).
+
+Hold read after the return
+   The hold bench first read the plates 5 ns after every pair had returned to vcm and gave 0.18 LSB at
+   fast_hot. A trace of the same run showed the differential sample within 0.003 LSB from the last
+   step to the return, and then falling by 0.032 LSB a nanosecond: with track still low the midpoint
+   ties stay closed, and the N plate, back near avss, leaks toward its midpoint at vcm. The converter
+   never holds that state, because track rises on the return and opens the ties. The bench now reads
+   at 5 and 15 ns after the return and takes the line through the two readings back to the return edge.
+
+Gate delay void with the boost bypassed
+   The switch bench measured the gate's fall to vin + 0.3 V. With the planted fault of the bypassed
+   boost capacitor the gate never rises that far, the measure found nothing, and the run gave no
+   on-resistance at all. The gate delay is now read at the gate's halfway point between its tracking
+   level and the input, so the faulty switch is measured (110 kohm at typical) and fails its row.
+
+Discharge node above avdd at the sampling edge
+   The largest device voltage of the switch at fast is the drain of the lowest device of the gate
+   discharge stack, which sits at avdd while tracking: 1.335 V at each sampling edge, 13 mV above the
+   pin at that instant. Scratch runs at fast with 60 fF on that node in place of 20 fF gave 1.329 V, and
+   with its 3 um holding PMOS as well 1.330 V. The avdd pin itself rings to 1.325 V at the start of each
+   tracking phase, so no device that spans the supply stays within 1.32 V there. The row is open.
+
+Boost well behind the capacitor top
+   The PMOS that takes the boost well up to the capacitor top has the input as its Vgs, so for inputs
+   below its threshold it follows in weak inversion. On the switch bench's 0.1 V input steps the top
+   runs up to 82 mV ahead of the well at fast and 156 mV at slow_cold. Scratch runs with that PMOS 6 um
+   wide gave 0.107 V, and with the device that catches the well at avdd cut to 0.3 um 0.090 V. The row
+   is open.
+
+Third harmonic and droop at fast_hot, both from the midpoint
+   With a 25 fF kick from reset onto the midpoint, the sampler read -69.15 dBc at fast_hot (third
+   harmonic -69.3 dBc) against -70 dBc, and -77.2 to -81.3 dBc at the other corners. Scratch runs of
+   the sampler at fast_hot showed that neither a wider switch (60 and 36 um with a 1.7 pF boost
+   capacitor, -66.1 dBc) nor a larger boost capacitor alone (-68.7 dBc) helps, and that without the
+   kick the sampler reads -78.4 dBc. Without it, though, the hold bench loses 0.34 LSB at fast_hot: the
+   turn-off leaves the midpoint of a sample near avss about 28 mV below the top plate, which pair 5
+   has lifted, and the top device leaks from the plate with no negative Vgs until the first step.
+   Scratch pairs of runs at fast_hot (sampler THD, hold droop) gave -73.0 dBc and 0.15 LSB with 12 fF,
+   -70.8 dBc and 0.066 LSB with 18 fF, and -70.1 dBc and 0.045 LSB with 25 fF charged through
+   100 kohm. The kick is 18 fF, which meets both rows with little margin.
 
 Driver
 ------
@@ -194,3 +247,73 @@ Wiring of the small bits
 TopMetal1 width of the middle dummy column
    The middle dummy column's TopMetal1 was once 1.26 um wide, below the 1.64 um minimum of TM1.a. It is
    now 1.64 um.
+
+Crossings
+---------
+
+Each block's shortest bench ran once outside CI at three crossings that the specification's ranges
+allow: ss at 1.08 V and -40 C with the fast (bcs) passives, ff at 1.08 V and 125 C with the slow (wcs)
+passives, and slow_cold with the bench's common mode (input and vcm) at 0.48 V. The runs used a scratch
+copy of the sign-off configuration with these three corners added, as
+``signoff sim CONFIG BENCH --corner CORNER``. Figures are schematic transistors with the extracted
+array where the bench holds the array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block and bench
+     - Figure
+     - ss, bcs, -40 C
+     - ff, wcs, 125 C
+     - slow_cold, 0.48 V
+   * - comparator, comparator_delay
+     - delay_ns (at most 15)
+     - 10.95
+     - 5.76
+     - 11.69
+   * - dac_driver, settle
+     - time_ns (dac_settling, at most 20)
+     - 20.04
+     - 4.44
+     - 8.55
+   * - dac_driver, settle
+     - plate_settle_ns (at most 16)
+     - 18.59
+     - 8.52
+     - 11.40
+   * - dac_driver, settle
+     - release_settle_ns (at most 19)
+     - 22.95
+     - 6.41
+     - 15.76
+   * - dac_driver, settle
+     - junction_v (at most 0)
+     - 0.222
+     - 0.136
+     - 0.218
+   * - cdac, cdac_parasitic
+     - parasitic_pct (at most 2.5)
+     - 2.08
+     - 1.75
+     - not run
+   * - bootstrap_switch, switch
+     - ron_ohm (switch_ron, at most 100)
+     - 85.5
+     - 75.0
+     - 78.6
+   * - bootstrap_switch, switch
+     - junction_v (at most 0)
+     - 0.157
+     - 0.102
+     - 0.156
+
+At ss with bcs passives the first DAC step takes 20.04 ns against the 20 ns of dac_settling, and the
+plates 18.6 ns against 16 ns, where slow_cold gives 14.95 and 15.2 ns; the cause is not analysed yet,
+and the case is on the pending list. A trace of that run shows a plain exponential tail of about
+3.5 ns, and a scratch run with the midpoint tie of the switch three times wider gave the same 20.07 ns,
+so the switch's midpoint is not the cause. The release settling of pair 5 misses its 19 ns there as it
+does at slow_cold, and the driver and switch junction rows miss at every crossing as at the locked
+corners. Nothing else failed at the crossings. The settle and switch figures were run with the
+blocks as they now stand; the comparator and array figures were run before the switch was last
+changed, and neither bench holds the switch.
+

@@ -77,9 +77,11 @@ XRG gate gate_in avss rppd w=0.5u l=19u $ 10 kohm, 1 ns on the input device's ga
 XMS1 vin gate_in middle avss sg13_lv_nmos w=40u l=0.13u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u $ 30 ohm at slow_cold
 XMS2 middle gate top avss sg13_lv_nmos w=24u l=0.13u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u $ 50 ohm at slow_cold, narrow for leakage
 XCM middle avss cap_cmim w=16.3u l=16.3u $ 0.4 pF, keeps the gate edges off the midpoint
-* After the input device is off, reset lifts the midpoint by about 40 mV, as much as pair 5 lifts a
-* top plate sampled near avss, so the top device then has almost no drain voltage.
-XCMK middle reset cap_cmim w=4u l=4u $ 25 fF
+* The turn-off leaves the midpoint of a sample near avss about 28 mV below the top plate, which pair 5
+* has lifted, and at ff and 125 C the top device then leaks from the plate within the first clock.
+* Reset lifts the midpoint once the input device is off. A lift of 36 mV (25 fF) costs third harmonic
+* at fast_hot (-69.1 dBc), none costs droop (0.34 LSB), so the lift is set between the two.
+XCMK middle reset cap_cmim w=3.4u l=3.4u $ 18 fF, about 26 mV: -70.8 dBc and 0.066 LSB at fast_hot
 XMSM middle tie vcm avss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ sinks the leakage of XMS1
 
 * tie of capacitor 5
