@@ -81,7 +81,7 @@ changed and the run or test that shows it. Rows marked "open" are on the sign-of
        pending list)
    * - Drivers of 40 devices put the converter over its simulation budget
      - serious
-     - One driver per pair of 30 MOS, and the logic in co-simulation, so the ramp holds about 420 MOS
+     - One driver per pair of 30 MOS, and the logic in co-simulation, so the ramp holds 461 MOS
      - ramp CPU time at typical and slow_cold in the README
    * - The bench budgets leave out what the benches simulate
      - serious

@@ -6,11 +6,13 @@ phase-current channels of a motor-drive chip. It runs from one 1.2 V supply (1.0
 so the full scale is 2.0 Vpp differential and one LSB is 1.953 mV. A conversion takes 13 cycles of a
 26 MHz clock.
 
-The input is sampled onto the top plates of two binary cap_cmim arrays through bootstrapped switches.
+The input is sampled onto the top plates of two binary cap_cmim arrays through bootstrapped T switches.
 Every bottom plate starts at vcm, so the first decision needs no DAC step, and after each decision the
 two bottom plates of one capacitor move in opposite directions (one to vrefp, the other to avss). The
 top-plate common mode therefore stays at the input's. Capacitor 5 is tied across while tracking and
 holds no input charge, which gives the DAC about 32 units of margin beyond the input range on each side.
+One driver serves each capacitor pair, and at the end of a conversion it shorts the pair's two plates
+before it closes them onto vcm.
 
 ```
  vinp ──[bootstrap_switch]── topp ──┬────────────────┐
@@ -19,98 +21,128 @@ holds no input charge, which gives the DAC about 32 units of margin beyond the i
             ▲ track                 │ cdac, N half            │              ▼
             │                 bottom plates, 2 x 9     ┌──────┴──────────────────┐
             │                       ▲                  │ sar_logic (std cells)   │◄── clk, rst_n
-            │               [dac_driver] x 18 ◄────────┤ hi[8:0], lo[8:0]        │──► dout[9:0], dvalid
+            │               [dac_driver] x 9 ◄─────────┤ hi[8:0], lo[8:0]        │──► dout[9:0], dvalid
             └───────────────────────┼──────────────────┤ track                   │
           vrefp, vcm, avdd, dvdd [decap]               └─────────────────────────┘
 ```
 
 ## Results
 
-Figures from single-bench runs (`signoff sim signoff/sar_adc.toml BENCH --corner CORNER`) and from the
-whole sign-off run of 2026-12-25 on a clean clone (sampler, switch stress and power), worst corner
-first where several were run.
+Every figure below is from the sign-off run in CI on a clean clone of commit 093621c, 2026-12-25
+(`.ci/run`, which runs `signoff run signoff/cdac.toml` and `signoff run signoff/sar_adc.toml`). "Worst"
+is the worst corner of the row's corners. Transistor figures are simulated from the hand-written
+netlists (schematic); wherever a bench holds the array, the array is its layout extraction.
 
-| Row | Limit | Result | Corner | Source |
+| Row | Limit | Result | Corners | Simulated as |
 |---|---|---|---|---|
-| converts_typical (ramp code error after gain and offset) | at most 1 LSB | 0.29 LSB, end codes 13 and 1010 | typical | transistors and synthesised logic |
-| converts (every corner) | at most 1 LSB | not simulated by the sign-off away from typical (it asks for `spice/sar_logic.sp`); a single-bench run stopped with "timestep too small" at 1.49 us | slow_cold | transistors and synthesised logic |
-| first_code_after_reset | conversion 2 | 2 | typical | transistors and synthesised logic |
-| dac_settling | at most 20 ns | 5.86 ns | slow_cold | schematic array, transistor drivers |
-| sampler_thd | at most -70 dBc | -31.5 dBc (typical -62.2, fast -69.2, fast_hot -52.3; slow_cold stopped with "timestep too small") | slow | schematic |
-| comparator_noise | at most 0.25 LSB rms | 0.128 LSB rms | fast, 125 C | schematic, estimate from .noise |
-| comparator_delay (project row) | at most 15 ns | 12.84 ns | slow_cold | schematic |
-| tie_leak (project row) | at most 1000 pA | 0.15 pA | fast_hot | schematic |
-| driver_stress (project row) | at most 1.32 V | 1.85 V | fast | schematic |
-| switch_stress (project row) | at most 1.32 V | 1.44 V | fast | schematic |
-| power | at most 250 uW | 61.0 uW (analog 21.6, logic 37.1, vrefp 2.4) | typical | transistors and synthesised logic |
-| sndr, sfdr, dnl, inl, model_agreement | | no figure, the model is not built | | model |
+| converts_typical | at most 1 LSB | 0.62 LSB, end codes 17 and 1007 at -1.0 and +1.0 V | typical | transistors, logic in co-simulation |
+| converts | at most 1 LSB | worst 0.62 LSB (typical); slow_cold 0.61, fast_hot 0.40, fast 0.40, slow 0.39; end codes 15 to 17 and 1006 to 1008 | all five | transistors, logic in co-simulation |
+| first_code_after_reset (project) | conversion 2 | 2 | typical | transistors, logic in co-simulation |
+| sampler_thd | at most -70 dBc | worst -70.9 dBc (fast_hot); typical -79.3, slow -81.4, slow_cold -77.5, fast -77.2 | all five | transistors, extracted array |
+| dac_settling | at most 20 ns | worst 14.95 ns (slow_cold); typical 4.81 | all five | transistors, extracted array |
+| comparator_noise | at most 0.25 LSB rms | worst 0.128 LSB rms (fast, 125 C) | all five at 125 C | transistors, estimate from .noise |
+| power | at most 250 uW | 64.8 uW: analog 25.0, logic 37.0, vrefp 2.9, vcm -0.1 | typical | transistors, logic as transistors |
+| sndr, sfdr, dnl, inl, model_agreement | | no figure: the model is not built | | model |
+| logic_bench, logic_bench_length, logic_reset, flow_routing, flow_setup, flow_hold | | no figure: not built | | |
+| comparator_delay (project) | at most 15 ns | 12.84 ns | slow_cold | transistors |
+| transistor_logic (project) | at most 1 LSB | 0.29 LSB over three conversions | typical | transistors, logic as transistors |
+| comparator_offset (project) | sigma at most 3 LSB | 1.39 LSB (typical), 1.04 LSB (slow_cold), 12 seeds | typical, slow_cold | transistors |
+| dac_mismatch (project) | at most 0.12 LSB rms, every seed | worst 0.089 LSB rms of 10 seeds | typical | array schematic, transistor drivers |
+| dac_unit_sigma (project) | 0.50% to 0.75% | 0.85%, mean of 10 seeds (open) | typical | array schematic |
+| switch_ron (project) | at most 100 ohm | worst 88.9 ohm (slow); fast 44.5 | all five | transistors |
+| hold (project) | at most 0.1 LSB | 0.066 LSB | fast_hot | transistors, extracted array |
+| tie_leak (project) | at most 1000 pA | 0.00005 pA | fast_hot | transistors |
+| switch_stress (project) | at most 1.32 V | 1.335 V (open) | fast | transistors, extracted array |
+| switch_junction (project) | at most 0 V | 0.082 V forward (open) | fast | transistors, extracted array |
+| driver_stress (project) | at most 1.32 V | 1.353 V (open) | fast | transistors, extracted array |
+| driver_junction (project) | at most 0 V | 0.145 V forward (open) | fast | transistors, extracted array |
+| driver_delay (project) | at most 1.5 ns | worst 1.10 ns (slow) | all five | transistors, extracted array |
+| driver_plate_settling (project) | at most 16 ns | 15.24 ns | slow_cold | transistors, extracted array |
+| driver_release_delay (project) | at least 1 ns | 1.80 ns | fast | transistors |
+| driver_release_settling (project) | at most 19 ns | worst 21.04 ns (slow_cold, open); slow 11.3 | all five | transistors, extracted array |
+| top_plate_parasitic (array) | at most 2.5% | 1.90% typical, 1.75% slow, 2.08% fast; DRC clean, LVS match | typical, slow, fast | layout extraction |
 
-The ramp at typical ran for 54 minutes on one thread (wall time, with all 8 cores busy), against the 8
-minutes of CPU planned for it.
+The ramp command measured its own CPU time (ngspice's children, as the operating system counts them)
+in the same run: 403 s at typical, 419 s at slow_cold, 390 s at slow, 429 s at fast and 363 s at
+fast_hot, against 10 minutes a corner. The planted faults, a bottom-plate strap of the array on the
+wrong bit and the boost capacitor of the sampling switch bypassed, failed LVS and switch_ron in the
+same run, as they must.
 
 ## Setup and use
 
-The kit (IHP SG13G2 under `$PDK_ROOT`, default `/opt/pdk`), ngspice 45, Yosys and `signoff` must be
-installed. The project's Python packages are in `requirements.txt`.
+The kit (IHP SG13G2 under `$PDK_ROOT`, default `/opt/pdk`), ngspice 45 with its d_cosim code model and
+Icarus support, Icarus Verilog, Yosys and `signoff` must be installed. The project's Python packages
+(numpy, pytest, gdstk) are in `requirements.txt`.
 
 ```
 python3 -m pip install -r requirements.txt && make ramp    # the whole converter on a ramp at typical
 make test                                                  # pytest, then the whole sign-off
 ```
 
-The ramp bench starts from reset, discards the first conversion as the logic does, and converts four
-codes on a differential ramp from -1.0 V to +1.0 V. It prints each code and its input, and the largest
-code error after a best-fit gain and offset.
+`make ramp` synthesises the logic, compiles it for co-simulation, draws the array and runs the ramp
+bench at typical. It prints each code with its sampled input and the largest code error after a
+best-fit gain and offset. `make test` is what CI runs (`.ci/run` installs the packages first).
 
-`make ramp` synthesises the logic, writes it out as a transistor netlist and runs the ramp bench at
-typical. `make test` is what CI runs (`.ci/run` installs the packages first).
+## Simulating the whole converter
+
+The ramp bench (`benches/ramp.py`, a command bench) runs every analog block as transistors and the
+logic as its Yosys gate-level netlist in Icarus, inside ngspice through d_cosim. A buffer of the kit
+at transistor level drives each of hi[8:0], lo[8:0], track and cmp_clk, and dec reaches the logic
+through another, so the analog core sees real edges. Before each ramp the command measures the kit's
+flip-flop and buffer at the corner (`benches/flop_delay.sp`) and sets the co-simulation's output delay
+to the flip-flop's clock-to-output time less the buffer's. The converter then holds 30 MOS in each of
+the nine drivers, 37 in each switch, 29 in the comparator, 4 in the decap and 4 in each of 21
+boundary buffers, 461 in all. The ramp
+starts from reset, discards the first conversion as the logic does, and converts six codes on a
+differential ramp from -1.0 V to +1.0 V.
+
+The power bench keeps the whole logic as transistors at typical, because the logic draws two thirds of
+the power. It converts three codes after the discarded one, reads the pin currents after the bond
+wires over those three conversions, and prints their code error and the avdd and dvdd deviation at
+each comparator strobe.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command, which is installed on the build machines and is not
 part of this repository. `signoff run signoff/sar_adc.toml` runs every bench at the corners of its rows
 and holds each figure to the specification's limits, which sit in `signoff/sar_adc.limits.toml` as an
-exact copy of the locked file. Only a last line of SIGNOFF PASS is signed off. While rows are open the
-run ends in SIGNOFF OPEN, and `signoff/pending` lists each open row with its best figure and reason.
+exact copy of the locked file. `signoff run signoff/cdac.toml` judges the drawn array: DRC, LVS,
+extraction and its top-plate parasitic. Only a last line of SIGNOFF PASS is signed off. While rows are
+open the run ends in SIGNOFF OPEN, and `signoff/pending` lists each open row with its best figure and
+reason.
 
-A whole run simulates every bench at the corners of its rows, several at once. On a clean clone on
-2026-12-25 `.ci/run` took 3,114 s on 8 cores after installation and ended in SIGNOFF OPEN. The ramp ran
-at typical only, since the sign-off did not simulate it at the other corners (see below). With the ramp
-at all five corners, each about an hour of CPU, CI will take longer still.
+In CI on this machine (8 cores), `.ci/run` took 1,627 s (27 minutes) after installation for the whole
+of `make test`: pytest, the array's sign-off and the converter's sign-off, on a clean clone of commit
+093621c on 2026-12-25.
 
 ## What is not built or not met
 
-- The numpy model is not built, so the model rows (SNDR, SFDR, DNL, INL and the two stretch rows) and the
-  agreement between the model and the transistors have no figure yet.
-- The logic has no self-checking bench, no Icarus reset test and no OpenROAD flow yet, so its three
-  flow rows and its three bench rows have no figure.
-- The array is not drawn. The settling row runs on the schematic array with estimated wire loads.
-- None of the four planted faults is built, because each waits for the part that must catch it.
-- The driver stress row (a project row) is not met: some driver nodes overshoot the 1.32 V device
-  limit at fast (see the design notes).
-- The ramp bench needs far more CPU than the 8 minutes planned for it, and CI takes far longer than the
-  30 minutes aimed at.
-- The ramp does not run at the corners other than typical in the sign-off, which asks there for a
-  schematic of the logic at `spice/sar_logic.sp` while the configuration gives the logic only as a
-  built netlist. At slow_cold a single-bench run stopped with "timestep too small".
-- The sampler's THD misses the specification at every corner, and the sampler stops with "timestep too
-  small" at slow_cold.
-- The specification asks for the LU.b and wide-metal spacing rules to be measured by a script of the
-  project's own as well. The sign-off's DRC deck judges both and the project writes no check that the
-  sign-off makes, so that script is not written.
-
-Each open row is listed with its reason in `signoff/pending`.
+- The numpy model, its block-parameter runs and its agreement with the transistor ramp are not built, so
+  sndr, sfdr, dnl, inl and model_agreement have no figure, and the planted fault of two swapped bit
+  capacitors, which must move a model figure, is not built.
+- The self-checking logic bench, the Icarus reset test, the OpenROAD flow script and the logic's planted
+  fault are not built.
+- Not met, with their best figures and reasons in `signoff/pending`: switch_stress (1.335 V at fast,
+  where the avdd pin itself rings to 1.325 V), switch_junction (0.082 V), driver_stress (1.353 V),
+  driver_junction (0.145 V), driver_release_settling (21.04 ns at slow_cold) and dac_unit_sigma
+  (0.85%).
+- Outside CI, at ss with bcs passives, the first DAC step takes 20.04 ns against 20 ns (see the design
+  notes' crossings). In CI, the power bench finds the dvdd pin 10.3 mV from its source at a comparator
+  strobe, against the 10 mV of the decap budget in the architecture. Both are on the pending list.
+- No block but the array is drawn; the switch, drivers, comparator and decap are simulated from their
+  netlists.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file; `cdac.sp` is written by `gen_cdac.py` |
+| spice/ | one block a file; `cdac.sp` is written by `gen_cdac.py`; `sar_core.sp` holds the analog core and `sar_adc.sp` adds the logic |
 | rtl/ | SAR logic in SystemVerilog |
 | flow/ | Yosys synthesis script and the script that writes the logic as a SPICE subcircuit |
-| benches/ | ngspice decks, their post scripts and the bench environment |
-| model/ | spectrum and linearity code used by the benches |
+| layout/ | gdstk script that draws the array into `build/layout/cdac.gds` |
+| benches/ | ngspice decks, their post scripts, the ramp command and the co-simulation wrapper |
+| model/ | spectrum, linearity and capacitor-weight code used by the benches |
 | sizing/ | gm/ID and delay table generators and the generated tables |
-| signoff/ | locked limits copy, the sign-off configuration and the pending list |
-| tests/ | pytest tests |
-| doc/ | design review table and design notes |
+| signoff/ | locked limits copy, the two sign-off configurations and the pending list |
+| tests/ | pytest tests, their cases and the planted faults |
+| doc/ | design review table, design notes and the layout plot |
