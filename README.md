@@ -66,7 +66,7 @@ The ramp command measured its own CPU time (ngspice's children, as the operating
 in the same run: 403 s at typical, 419 s at slow_cold, 390 s at slow, 429 s at fast and 363 s at
 fast_hot, against 10 minutes a corner. The planted faults, a bottom-plate strap of the array on the
 wrong bit and the boost capacitor of the sampling switch bypassed, failed LVS and switch_ron in the
-same run, as they must.
+same CI run, as they must.
 
 ## Setup and use
 
