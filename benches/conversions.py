@@ -50,6 +50,14 @@ def conversions(record, vdd):
     return pairs
 
 
+def report(pairs, expected, bench):
+    """Prints each conversion, and stops the bench unless dvalid marked the expected number."""
+    for number, at, differential, code in pairs:
+        print(f"conversion {number} sampled at {at * 1e9:8.2f} ns: input {differential * 1e3:9.3f} mV, code {code}")
+    if len(pairs) != expected:
+        sys.exit(f"{bench}: {len(pairs)} conversions were marked by dvalid, {expected} expected")
+
+
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:

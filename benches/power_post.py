@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.conversions import conversions, crossings, run_folder, supply  # noqa: E402
+from benches.conversions import conversions, crossings, report, run_folder, supply  # noqa: E402
 from model import metrics  # noqa: E402
 
 EXPECTED = 3
@@ -21,10 +21,7 @@ def main():
         pairs = conversions(record[:, :15], vdd)
     except (OSError, ValueError) as error:
         sys.exit(f"power: {error}")
-    for number, at, differential, code in pairs:
-        print(f"conversion {number} sampled at {at * 1e9:8.2f} ns: input {differential * 1e3:9.3f} mV, code {code}")
-    if len(pairs) != EXPECTED:
-        sys.exit(f"power: {len(pairs)} conversions were marked by dvalid, {EXPECTED} expected")
+    report(pairs, EXPECTED, "power")
     print(f"code_error_lsb = {metrics.ramp_error_lsb([p[2] for p in pairs], [p[3] for p in pairs]):.4f}")
 
     # pin voltage against its source at each comparator strobe, from the second conversion on

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.conversions import conversions, read_record  # noqa: E402
+from benches.conversions import conversions, read_record, report  # noqa: E402
 from model import metrics  # noqa: E402
 
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -88,10 +88,7 @@ def main():
         pairs = conversions(read_record(folder / "ramp.txt"), vdd)
     except (OSError, ValueError) as error:
         sys.exit(f"ramp: {error}")
-    for number, at, differential, code in pairs:
-        print(f"conversion {number} sampled at {at * 1e9:8.2f} ns: input {differential * 1e3:9.3f} mV, code {code}")
-    if len(pairs) != CONVERSIONS:
-        sys.exit(f"ramp: {len(pairs)} conversions were marked by dvalid, {CONVERSIONS} expected")
+    report(pairs, CONVERSIONS, "ramp")
     inputs = [pair[2] for pair in pairs]
     codes = [pair[3] for pair in pairs]
     print(f"bridge_delay_ns = {delay * 1e9:.4f}")

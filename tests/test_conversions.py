@@ -62,3 +62,12 @@ def test_missing_and_short_records_fail(tmp_path):
     short.write_text("0 1 2 3\n")
     with pytest.raises(ValueError):
         conversions.read_record(short)
+
+
+def test_report_prints_each_conversion_and_stops_on_a_wrong_count(capsys):
+    pairs = conversions.conversions(record([3, 1000]), VDD)
+    conversions.report(pairs, 2, "ramp")
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 2 and lines[1].endswith("code 1000")
+    with pytest.raises(SystemExit, match="ramp: 2 conversions were marked by dvalid, 3 expected"):
+        conversions.report(pairs, 3, "ramp")
