@@ -5,7 +5,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 CONFIG := signoff/sar_adc.toml
 CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all rtl tables array layout ramp pytest signoff test clean
+.PHONY: all rtl tables array layout ramp plots pytest signoff test clean
 
 all: rtl
 
@@ -39,6 +39,10 @@ tables:
 
 ramp: rtl
 	signoff sim $(CONFIG) ramp --corner typical
+
+# datasheet plots and results table from the last sign-off run of $(CONFIG); RUN names that run
+plots: layout
+	$(PYTHON) doc/plots.py --run "$(RUN)"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

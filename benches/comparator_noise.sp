@@ -71,20 +71,12 @@ let half = vsupply/2
 let trip = 0.9*vsupply
 let start = 0.99*vsupply
 
-* integration window of the second decision
+* Integration window of the second decision. The lower latch node is tracked, because at -40 C the
+* losing node never falls as far as the trip level.
 meas tran edge when v(xtran.clkb)=$&half fall=2
-meas tran trip_p when v(xtran.latp)=$&trip fall=1 td=$&edge
-meas tran trip_n when v(xtran.latn)=$&trip fall=1 td=$&edge
-meas tran on_p when v(xtran.latp)=$&start fall=1 td=$&edge
-meas tran on_n when v(xtran.latn)=$&start fall=1 td=$&edge
-let tripped = trip_p
-if trip_n < trip_p
-  let tripped = trip_n
-end
-let latch_on = on_p
-if on_n < on_p
-  let latch_on = on_n
-end
+let lower = v(xtran.latp) - (v(xtran.latp) - v(xtran.latn))*(v(xtran.latn) lt v(xtran.latp))
+meas tran tripped when lower=$&trip fall=1 td=$&edge
+meas tran latch_on when lower=$&start fall=1 td=$&edge
 let tint = tripped - edge
 let tlatch = tripped - latch_on
 let middle = edge + tint/2

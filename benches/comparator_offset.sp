@@ -9,6 +9,7 @@
 .param strobes=32
 .param ramp_start={first+period}
 .param ramp_stop={ramp_start+strobes*period}
+.param stop={ramp_stop+2*period}
 
 * supplies
 xvdd avdd board_rail level={vdd}
@@ -36,10 +37,11 @@ xff ffq ffqn ffclk dec dvdd dvdd 0 sg13g2_dfrbp_1
 xwire dec 0 cparasitic c=5f
 
 .option method=gear reltol=1e-4
+.tran 0.1n {stop}
 .control
 set num_threads=1
 save inp inn clk ffq
-tran 0.1n 1.37u
+run
 
 * The flip-flop output rises about 21 ns after the strobe that first decided 1.
 let vdiff = v(inp) - v(inn)
@@ -49,7 +51,7 @@ meas tran coarse find vdiff at=strobe
 alterparam span = 8m
 alterparam center = $&coarse
 reset
-tran 0.1n 1.37u
+run
 linearize inp inn clk ffq
 set wr_singlescale
 wrdata offset.txt inp inn clk ffq

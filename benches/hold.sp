@@ -7,14 +7,20 @@
 * rises on the return, which opens the midpoint ties; here they stay closed, and a top plate back
 * near avss leaks toward its midpoint at vcm, about 0.03 LSB a nanosecond at fast_hot. That state
 * never lasts in the converter, so the plates are read at 5 and 15 ns after the return, once they
-* have settled, and the line through the two readings is taken back to the return edge.
+* have settled, and the line through the two readings is taken back to the return edge. At slow_cold
+* the plates take longer than 5 ns to come back, and the model's run reads them later.
 .param clock=38.46n
 .param start=40n
 .param sample={start+2*clock}
 .param return={sample+11*clock}
+.param read_early=5n
+.param read_late=15n
+.param stop={return+read_late+1n}
 vtimes_sample sample_time 0 {sample}
 vtimes_return return_time 0 {return}
 vtimes_clock clock_time 0 {clock}
+vtimes_early early_time 0 {read_early}
+vtimes_late late_time 0 {read_late}
 vlsb lsb 0 {2*vref/1024}
 
 * board supplies and references
@@ -88,11 +94,12 @@ xdriver1 init lo1 avss bp1 bn1 vrefp vcm avdd avss dac_driver weight=2
 xdriver0 init lo0 avss bp0 bn0 vrefp vcm avdd avss dac_driver weight=1
 
 .option method=gear reltol=1e-4
+.tran 0.1n {stop} 0 1n
 .control
 set num_threads=1
-save topp topn sample_time return_time clock_time lsb
-* ends 16 ns after the return
-tran 0.1n 556n 0 1n
+save topp topn sample_time return_time clock_time early_time late_time lsb
+* ends 1 ns after the late reading
+run
 let sample = v(sample_time)[0]
 let return = v(return_time)[0]
 let clock = v(clock_time)[0]
@@ -101,8 +108,8 @@ let lsb = v(lsb)[0]
 * held at the first comparison, against the same after every plate is back at vcm
 let diff = v(topp) - v(topn)
 let t_held = sample + clock/2
-let t_early = return + 5n
-let t_late = return + 15n
+let t_early = return + v(early_time)[0]
+let t_late = return + v(late_time)[0]
 meas tran held find diff at=$&t_held
 meas tran early find diff at=$&t_early
 meas tran late find diff at=$&t_late
@@ -110,7 +117,7 @@ meas tran held_p find v(topp) at=$&t_held
 meas tran early_p find v(topp) at=$&t_early
 meas tran held_n find v(topn) at=$&t_held
 meas tran early_n find v(topn) at=$&t_early
-let back = early - (late - early)*(5n/10n)
+let back = early - (late - early)*v(early_time)[0]/(v(late_time)[0] - v(early_time)[0])
 let droop_lsb = abs(back - held)/lsb
 let return_leak_lsb_per_ns = (late - early)/10/lsb
 let drift_p_mv = (early_p - held_p)*1e3

@@ -3,14 +3,18 @@
 
 * One sample a period: the two-clock track and the hold up to the first comparison, half a clock
 * after the sampling edge. The first sample only warms the boost capacitors up.
+.param samples=64
+.param cycles=7
 .param clock=38.46n
 .param start=40n
 .param track_high={2*clock}
 .param period=100n
 .param first_edge={start+track_high}
-.param tone={7/(64*period)}
+.param tone={cycles/(samples*period)}
+.param stop={first_edge+samples*period+clock/2+4n}
 vtimes_first first_read 0 {first_edge+period+clock/2}
 vtimes_period period_time 0 {period}
+vcount sample_count 0 {samples}
 
 * board supplies and references
 xavdd avdd board_rail level={vdd}
@@ -21,7 +25,7 @@ xdvdd dvdd board_rail level={vdd}
 xdvss dvss board_rail level=0
 xdecap vrefp vcm avdd avss dvdd dvss decap
 
-* full-scale differential tone, 7 cycles in 64 samples
+* full-scale differential tone, coherent over the samples
 vinp_source inp_source 0 sin({vcm} {vref/2} {tone})
 vinn_source inn_source 0 sin({vcm} {-vref/2} {tone})
 xinp vinp inp_source analog_drive
@@ -55,20 +59,22 @@ xdriver1 init avss avss bp1 bn1 vrefp vcm avdd avss dac_driver weight=2
 xdriver0 init avss avss bp0 bn0 vrefp vcm avdd avss dac_driver weight=1
 
 .option method=gear reltol=1e-4
+.tran 0.1n {stop} 0 1n
 .control
 set num_threads=1
-save topp topn first_read period_time
-* 64 samples after the first, and the first comparison of the last
-tran 0.1n 6.54u 0 1n
+save topp topn first_read period_time sample_count
+* the samples after the first, and the first comparison of the last
+run
 let first_read = v(first_read)[0]
 let period = v(period_time)[0]
+let samples = floor(v(sample_count)[0] + 0.5)
 
 * differential top voltage at each first comparison
-let held = vector(64)
-let instants = vector(64)
+let held = vector(samples)
+let instants = vector(samples)
 let diff = v(topp) - v(topn)
 let k = 0
-while k < 64
+while k < samples
   let t = first_read + k*period
   let after = floor(mean(time lt t)*length(time) + 0.5)
   let before = after - 1

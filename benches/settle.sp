@@ -126,6 +126,8 @@ let lsb = v(lsb)[0]
 let t_first = t_sample + period + 0.15n
 let t_next = t_first + period - 0.3n
 let diff = v(topp) - v(topn)
+set wr_singlescale
+wrdata settle_step.txt diff
 meas tran diff_final find diff at=$&t_next
 let outside = (abs(diff - diff_final) gt 0.5*lsb) * (time gt t_first) * (time lt t_next)
 let time_ns = (vecmax(outside * time) - t_first)*1e9

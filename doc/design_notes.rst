@@ -248,6 +248,56 @@ TopMetal1 width of the middle dummy column
    The middle dummy column's TopMetal1 was once 1.26 um wide, below the 1.64 um minimum of TM1.a. It is
    now 1.64 um.
 
+Model
+-----
+
+Top-plate parasitic from the array alone
+   The first array run stepped the bottom plates of the extracted array with nothing else on the top
+   plates, and gave 9.7 units of parasitic a side (scratch run at typical). The converter's top plates
+   also carry the sampling switches and the comparator's input pair, and the array run with both on
+   them gives 18.8 units. At 9.7 units the model's code scale would be 1.7% short of the
+   transistors', about 8 codes at full scale (computed from the two runs). The array_weights deck now holds the switches in hold
+   and the comparator in reset on the top plates for the nominal weights, and runs the array alone only
+   for the mismatch seeds, where each seed is taken against the same array without mismatch.
+
+Sample count read from a probe voltage
+   The sampler deck read its sample count back from a voltage source as 20.99999, and
+   ``vector(samples)`` then held 20 samples instead of 21, so the model's first sampler run refused its
+   record. The count is now rounded before use.
+
+Comparator offset runs
+   Each trip search of comparator_offset costs about 35 s of CPU with 16 strobes, so 40 seeds would
+   take the model bench far past its 10 minutes. The model runs three seeds on the kit's mismatch
+   sections at the corner and draws each of its 40 seeds' offsets from their spread with a fixed seed.
+
+Logic and flow
+--------------
+
+Platform Liberty older than the kit's
+   The ORFS platform's own copy of the standard-cell Liberty is an older revision than the kit's, with
+   other footprint names and pin capacitances. flow/config.mk names the kit's files for all three
+   corners.
+
+Worst slack by corner
+   This OpenROAD has no per-corner ``report_worst_slack``, and the flow's final report prints only the
+   setup worst. flow/run.py reads both slacks from the report_checks sections, where each path names
+   its corner.
+
+Routing tracks off the cell grid
+   With the 0.48 um and 0.42 um pitches and zero offsets the tracks land on the cell grid only if the
+   core's corner does, so the floorplan puts the core at (17.76, 18.90). Detailed routing is then clean
+   after four iterations.
+
+Port delays lost when the SDC is read again
+   Reading the SDC again after the clock tree recreates ``clk``, which drops the port delays set
+   before. Only the delays referred to the registers' mean clock arrival remain, which is what we
+   want once the tree exists.
+
+cmp_clk ahead of the registers
+   The clock gate sits near the root of the tree, so cmp_clk arrives about 0.28 ns before the
+   registers' mean clock. The dec budget counts from the registers' clock, so it is pessimistic by that
+   much, and the DAC's settling window before the next strobe is about 0.3 ns shorter than counted.
+
 Crossings
 ---------
 

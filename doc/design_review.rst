@@ -27,15 +27,16 @@ changed and the run or test that shows it. Rows marked "open" are on the sign-of
    * - Off-switch leakage is worst at ff and 125 C, which no corner covered
      - serious
      - The fast_hot corner (ff, 1.08 V, 125 C) is locked
-     - sampler and ramp at fast_hot; model leakage term (open)
+     - sampler and ramp at fast_hot, and the model's droop term from the hold run at every corner
    * - At 0.45 V input common mode and slow_cold a subthreshold preamplifier slows about eight times
      - serious
      - Common-mode tolerance narrowed to ±20 mV, and the comparator is sized at 0.48 V
      - project row comparator_delay at slow_cold
    * - The model's mismatch runs would load sections without mismatch and pass on an ideal array
      - serious
-     - The model's block runs will use the kit's mismatch sections with a seed per run
-     - open: the model is not built yet
+     - The model's array and comparator runs load the kit's mismatch sections with a seed per run
+     - pytest of the parameter runs: unit sigma within 20% of the kit's, comparator offset spread above
+       zero; the model bench prints both at every corner
    * - avdd and dvdd ring through their bond wires when the logic clocks
      - serious
      - Damped on-chip decoupling on avdd and dvdd in the decap block
@@ -71,7 +72,8 @@ changed and the run or test that shows it. Rows marked "open" are on the sign-of
      - The tie is two devices in series whose midpoint is held at vcm while not tracking. At fast_hot
        the leakage into a top plate 0.1 V above vcm is 62.9 pA with plate 5 at avss and 63.0 pA at
        vrefp, so the part set by decision 6 is 0.15 pA
-     - project row tie_leak at fast_hot; the model's leakage term by decision is open with the model
+     - project row tie_leak at fast_hot. The model takes its droop from the hold run, which holds the
+       tie, and has no term by decision
    * - At fast a vcm gate boosted to vcm + avdd reaches Vgs of 1.47 to 1.51 V in the dip of the first
        step, and 1.82 V to a plate returning from avss
      - serious

@@ -52,7 +52,7 @@ def test_steps_of_a_known_array():
     p_steps = dac.UNITS * 0.5 / 512
     n_steps = dac.UNITS * 0.5 / 520
     n_steps[3] *= 1.02
-    by_side = dac_mismatch_post.steps(dac_record(p_steps, n_steps), VDD)
+    by_side = dac_mismatch_post.steps(dac_record(p_steps, n_steps), VDD / 2)
     assert by_side[0] == pytest.approx(p_steps, rel=1e-6)
     assert by_side[1] == pytest.approx(n_steps, rel=1e-6)
     weights = dac.normalised_weights(by_side[1])
@@ -63,4 +63,4 @@ def test_a_missing_step_fails():
     record = dac_record(dac.UNITS * 1e-3, dac.UNITS * 1e-3)
     record[:, 3 + 4] = 0.0
     with pytest.raises(ValueError, match="capacitor 4"):
-        dac_mismatch_post.steps(record, VDD)
+        dac_mismatch_post.steps(record, VDD / 2)

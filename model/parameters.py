@@ -1,0 +1,228 @@
+"""Block runs at one corner that give the converter model its parameters."""
+
+import dataclasses
+import math
+from pathlib import Path
+
+import numpy as np
+
+from benches.comparator_offset_post import trip_point
+from benches.dac_mismatch_post import steps
+from model import converter, dac, runs
+from model.metrics import read_columns
+
+BENCHES = runs.ROOT / "benches"
+CLOCK_S = 38.46e-9
+HOLD_CLOCKS = 11  # sample to the return of every pair in benches/hold.sp
+HOLD_READS_S = (20e-9, 30e-9)  # after the return, late enough for the plates at slow_cold
+
+# sampler run: 13 samples of one cycle, 0.77 MHz at the deck's 100 ns period
+SAMPLER_SAMPLES = 13
+SAMPLER_CYCLES = 1
+SAMPLER_PERIOD_S = 100e-9
+SAMPLER_EDGE_S = 0.15e-9  # middle of the track fall
+
+# comparator trip search: 16 strobes over 32 mV, then 0.5 mV a strobe
+OFFSET_SEARCH = {"span": "32m", "strobes": 16}
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    folder: Path
+    header: Path
+    netlist: Path
+    vdd: float
+    temp: float
+    vref: float
+
+    @classmethod
+    def from_environment(cls):
+        def number(name):
+            try:
+                return float(runs.environment(name))
+            except ValueError:
+                raise runs.RunError(f"{name} is not a number") from None
+
+        return cls(Path(runs.environment("SIGNOFF_DIR")), Path(runs.environment("SIGNOFF_HEADER")),
+                   Path(runs.environment("SIGNOFF_NETLIST")), number("SIGNOFF_VDD"), number("SIGNOFF_TEMP"),
+                   number("SIGNOFF_VREF"))
+
+    @property
+    def lsb_v(self):
+        return 2 * self.vref / 2 ** converter.BITS
+
+    def run(self, bench, name, header=None, drop=(), kit=False, **params):
+        """One deck of benches/ in the run folder, on the sign-off's header and netlist."""
+        body = (BENCHES / f"{bench}.sp").read_text()
+        for line in drop:
+            if body.count(line + "\n") != 1:
+                raise runs.RunError(f"{bench}.sp has no single line {line!r}")
+            body = body.replace(line + "\n", "")
+        body = runs.with_params(body, **params)
+        includes = [header or self.header, self.netlist] + ([runs.kit_cells()] if kit else [])
+        deck = runs.write_deck(self.folder, f"{name}.sp", body, includes)
+        return runs.simulate(self.folder, deck, f"{name}.log")
+
+    def record(self, name, columns):
+        try:
+            return read_columns(self.folder / name, columns)
+        except (OSError, ValueError) as error:
+            raise runs.RunError(str(error)) from None
+
+
+# array
+
+def array_steps(corner, loads, header=None, name="array_weights"):
+    """Each side's top-plate steps in V for a vref step of each bottom plate, and the unit capacitance."""
+    text = corner.run("array_weights", name, header=header, loads=loads)
+    try:
+        by_side = steps(corner.record("array_weights.txt", 12), corner.vref / 2, signs=(1, 1))
+    except ValueError as error:
+        raise runs.RunError(f"array_weights: {error}") from None
+    return by_side, runs.measured(text, "unit_cap_f")
+
+
+def array(corner):
+    """Bit weights of the two halves together and the top-plate parasitic, both in unit capacitors.
+
+    A vref step of capacitor k moves its top plate by vref * w_k / C_t, where C_t holds every
+    capacitor, the dummy and the parasitic, so the steps give C_t once the weights sum to 511.
+    """
+    by_side, unit_f = array_steps(corner, loads=1)
+    mean_steps = by_side.mean(axis=0)
+    weights = dac.normalised_weights(mean_steps)
+    total = dac.UNITS.sum() * corner.vref / mean_steps.sum()
+    return weights, total - dac.UNITS.sum() - 1.0, unit_f
+
+
+def array_mismatch(corner, seeds):
+    """Weight errors from the kit's capacitor mismatch, each row a seed, against the same array without it.
+
+    Taking the mismatch-free array away leaves out the wiring's own weight errors, which the
+    nominal weights already hold.
+    """
+    nominal, _ = array_steps(corner, loads=0)
+    nominal = np.array([dac.normalised_weights(side) for side in nominal])
+    differential, by_side = [], []
+    for seed in seeds:
+        header = runs.mismatch_header(corner.header, corner.folder, seed)
+        sides, _ = array_steps(corner, loads=0, header=header, name=f"array_weights_seed{seed}")
+        errors = np.array([dac.normalised_weights(side) for side in sides]) - nominal
+        by_side.extend(errors)
+        differential.append(errors.mean(axis=0))
+    unit_sigma = dac.unit_sigma(dac.UNITS + np.array(by_side), sides=1)
+    return np.array(differential), unit_sigma
+
+
+# sampling network
+
+def sampling(corner, charge_gain):
+    """Sampling nonlinearity fitted to the held samples of a coherent full-scale tone.
+
+    The held differential top-plate voltage, divided by the charge sharing of the margin capacitor,
+    is fitted as gain * x + offset + a2 * x**2 + a3 * x**3 + aperture * dx/dt at each sampling instant.
+    """
+    corner.run("sampler", "sampler", samples=SAMPLER_SAMPLES, cycles=SAMPLER_CYCLES)
+    record = corner.record("sampler.txt", 2)
+    if len(record) != SAMPLER_SAMPLES:
+        raise runs.RunError(f"sampler.txt holds {len(record)} samples, {SAMPLER_SAMPLES} wanted")
+    instants = record[:, 0] - CLOCK_S / 2 + SAMPLER_EDGE_S
+    held = record[:, 1] / charge_gain
+    angular = 2 * math.pi * SAMPLER_CYCLES / (SAMPLER_SAMPLES * SAMPLER_PERIOD_S)
+    inputs = corner.vref * np.sin(angular * instants)
+    slopes = corner.vref * angular * np.cos(angular * instants)
+    basis = np.column_stack([inputs, np.ones_like(inputs), inputs ** 2, inputs ** 3, slopes])
+    coefficients, *_ = np.linalg.lstsq(basis, held, rcond=None)
+    residual = held - basis @ coefficients
+    names = ("gain", "offset_v", "second_order_per_v", "third_order_per_v2", "aperture_s")
+    return dict(zip(names, map(float, coefficients))), float(np.sqrt(np.mean(residual ** 2)))
+
+
+# comparator
+
+def comparator_offset(corner, header=None, name="comparator_offset"):
+    corner.run("comparator_offset", name, header=header, kit=True,
+               drop=[".include sg13g2_stdcell.spice"], **OFFSET_SEARCH)
+    try:
+        trip, _ = trip_point(corner.record("offset.txt", 5), corner.vdd)
+    except ValueError as error:
+        raise runs.RunError(f"comparator_offset: {error}") from None
+    return trip
+
+
+def comparator_offsets(corner, seeds):
+    return np.array([comparator_offset(corner, runs.mismatch_header(corner.header, corner.folder, seed),
+                                       f"comparator_offset_seed{seed}") for seed in seeds])
+
+
+def comparator_noise_v(corner):
+    """Input-referred noise of one decision, the .noise estimate of benches/comparator_noise.sp."""
+    text = corner.run("comparator_noise", "comparator_noise")
+    return runs.measured(text, "noise_lsb") * corner.lsb_v
+
+
+# DAC settling and hold droop
+
+def settling(corner, step_v):
+    """Time constant of a single-pole fit to the first switched step, and the time the step has.
+
+    The settle run gives the time from the control edge to 0.5 LSB and the driver delay, and an
+    exponential from the driver edge covers ln(step / 0.5 LSB) time constants in between.
+    """
+    text = corner.run("settle", "settle", drop=["set filetype=binary", "write stress.raw"])
+    settle_s = runs.measured(text, "time_ns") * 1e-9
+    delay_s = runs.measured(text, "driver_delay_ns") * 1e-9
+    if settle_s <= delay_s:
+        raise runs.RunError(f"the first step settles in {settle_s} s, within its driver delay of {delay_s} s")
+    tau = (settle_s - delay_s) / math.log(step_v / (0.5 * corner.lsb_v))
+    return tau, CLOCK_S / 2 - delay_s
+
+
+def droop_per_s(corner):
+    """Relative loss of a full-scale sample a second, from the hold run over a whole conversion."""
+    early_s, late_s = HOLD_READS_S
+    text = corner.run("hold", "hold", read_early=early_s, read_late=late_s)
+    held, early, late = (runs.measured(text, name) for name in ("held", "early", "late"))
+    back = early - (late - early) * early_s / (late_s - early_s)  # the line through both readings
+    return (held - back) / (corner.vref * HOLD_CLOCKS * CLOCK_S)
+
+
+# parameter sets
+
+def nominal(corner, offset=True, noise=True):
+    """Parameters of the mismatch-free converter at the corner.
+
+    offset=False leaves the comparator's offset at zero and noise=False its noise, for callers that
+    set the one from mismatch runs or never draw the other.
+    """
+    weights, parasitic, unit_f = array(corner)
+    total = weights.sum() + 1.0 + parasitic
+    margin = 5
+    charge_gain = (total - weights[margin]) / total
+    fitted, _ = sampling(corner, charge_gain)
+    tau, window = settling(corner, corner.vref * weights[-1] / total)
+    return converter.Parameters(
+        bit_weights_units=tuple(weights),
+        dummy_units=1.0,
+        parasitic_units=parasitic,
+        margin_capacitor=margin,
+        reference_v=corner.vref,
+        ktc_noise_v=converter.ktc_noise_v(corner.temp, (total - weights[margin]) * unit_f),
+        droop_per_s=droop_per_s(corner),
+        first_decision_s=CLOCK_S / 2,
+        clock_period_s=CLOCK_S,
+        comparator_offset_v=comparator_offset(corner) if offset else 0.0,
+        comparator_noise_v=comparator_noise_v(corner) if noise else 0.0,
+        settling_window_s=window,
+        settling_tau_s=tau,
+        **fitted,
+    )
+
+
+def describe(parameters):
+    """One line a parameter, for the bench's log."""
+    for field in dataclasses.fields(parameters):
+        value = getattr(parameters, field.name)
+        if isinstance(value, tuple):
+            value = " ".join(f"{weight:.4f}" for weight in value)
+        print(f"parameter {field.name}: {value}")

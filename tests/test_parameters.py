@@ -1,0 +1,131 @@
+import dataclasses
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import parameters, runs
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+KIT_UNIT_SIGMA = 0.01 / np.sqrt(1.6 * 1.6)  # cap_cmim: 1 % over the square root of the area in um2
+
+
+def typical_corner(folder):
+    """A run folder with the header and netlist that the sign-off writes at typical, from the schematics."""
+    folder.mkdir(parents=True, exist_ok=True)
+    models = KIT / "models"
+    header = folder / "header.spice"
+    header.write_text("\n".join([
+        "* typical",
+        f".lib {models}/cornerMOSlv.lib mos_tt",
+        f".lib {models}/cornerMOShv.lib mos_tt",
+        f".lib {models}/cornerRES.lib res_typ",
+        f".lib {models}/cornerCAP.lib cap_typ",
+        f".lib {models}/cornerHBT.lib hbt_typ",
+        ".option seed=1",
+        ".temp 27",
+        ".param vdd=1.2",
+        ".param vref=1.0",
+        ".param vcm=0.5",
+        "",
+    ]))
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(f".include {ROOT / 'spice' / cell}.sp\n" for cell in ("cdac", "comparator", "bootstrap_switch")))
+    osdi = KIT / "osdi"
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(
+        f"osdi {osdi / name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
+    return parameters.Corner(folder, header, netlist, vdd=1.2, temp=27.0, vref=1.0)
+
+
+def test_array_mismatch_runs_give_the_kit_sigma(tmp_path):
+    corner = typical_corner(tmp_path)
+    errors, sigma = parameters.array_mismatch(corner, range(1, 11))
+    assert errors.shape == (10, 9)
+    assert sigma == pytest.approx(KIT_UNIT_SIGMA, rel=0.2)
+    # every seed is its own array
+    assert len({tuple(np.round(row, 6)) for row in errors}) == 10
+
+
+def test_comparator_mismatch_runs_give_an_offset_spread(tmp_path):
+    corners = [typical_corner(tmp_path / f"seed{seed}") for seed in (1, 2)]
+    with ThreadPoolExecutor(2) as pool:
+        offsets = list(pool.map(lambda pair: parameters.comparator_offsets(pair[0], [pair[1]])[0], zip(corners, (1, 2))))
+    assert np.std(offsets, ddof=1) > 0
+
+
+@dataclasses.dataclass(frozen=True)
+class FakeCorner(parameters.Corner):
+    """A corner whose decks are not simulated: each run returns the given log and leaves the given files."""
+
+    log: str = ""
+    files: tuple = ()
+
+    def run(self, bench, name, header=None, drop=(), kit=False, **params):
+        for file_name, text in self.files:
+            (self.folder / file_name).write_text(text)
+        return self.log
+
+
+def fake(folder, log="", files=()):
+    return FakeCorner(folder, folder / "header.spice", folder / "cells.spice", 1.2, 27.0, 1.0, log, tuple(files))
+
+
+def test_missing_block_record_fails(tmp_path):
+    with pytest.raises(runs.RunError, match="sampler.txt"):
+        parameters.sampling(fake(tmp_path), 0.94)
+
+
+def test_garbled_block_record_fails(tmp_path):
+    corner = fake(tmp_path, files=[("array_weights.txt", "0 0.5 0.5 0 0 0 0 0 0 0 0 0\n1e-9 0.5 nan-ish\n")])
+    with pytest.raises(runs.RunError):
+        parameters.array_steps(corner, loads=1)
+
+
+def test_short_sampler_record_fails(tmp_path):
+    rows = "".join(f"{index * 1e-7:.6e} 0.1\n" for index in range(parameters.SAMPLER_SAMPLES - 1))
+    with pytest.raises(runs.RunError, match="samples"):
+        parameters.sampling(fake(tmp_path, files=[("sampler.txt", rows)]), 0.94)
+
+
+def test_missing_measurement_fails(tmp_path):
+    with pytest.raises(runs.RunError, match="driver_delay_ns"):
+        parameters.settling(fake(tmp_path, log="time_ns = 5.0\n"), 0.48)
+    with pytest.raises(runs.RunError, match="late"):
+        parameters.droop_per_s(fake(tmp_path, log="held = 0.93\nearly = 0.93\n"))
+
+
+def test_garbled_measurement_fails(tmp_path):
+    with pytest.raises(runs.RunError, match="not a number"):
+        parameters.comparator_noise_v(fake(tmp_path, log="noise_lsb = -.e\n"))
+
+
+def test_droop_reads_the_hold_run():
+    held, early, late = 0.93, 0.9299, 0.9297
+    text = f"held = {held}\nearly = {early}\nlate = {late}\n"
+    corner = fake(Path("."), log=text)
+    # back at the return, 20 ns before the first reading: 0.9299 + 0.0002 * 20 / 10 = 0.9303
+    assert parameters.droop_per_s(corner) == pytest.approx(-0.0003 / (1.0 * 11 * 38.46e-9), rel=1e-6)
+    corner = fake(Path("."), log=f"held = {held}\nearly = 0.9290\nlate = 0.9290\n")
+    assert parameters.droop_per_s(corner) == pytest.approx(0.001 / (1.0 * 11 * 38.46e-9), rel=1e-6)
+
+
+def test_mismatch_header_needs_its_sections(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib x/cornerMOSlv.lib mos_tt\n.option seed=1\n")
+    with pytest.raises(runs.RunError, match="cornerMOShv"):
+        runs.mismatch_header(header, tmp_path, 3)
+
+
+def test_mismatch_header_switches_every_section(tmp_path):
+    corner = typical_corner(tmp_path)
+    text = runs.mismatch_header(corner.header, tmp_path, 5).read_text()
+    assert "mos_tt_mismatch" in text and "cap_typ_mismatch" in text and "res_typ_mismatch" in text
+    assert ".option seed=5" in text and ".option seed=1" not in text
+
+
+def test_a_missing_parameter_line_fails():
+    with pytest.raises(runs.RunError, match="samples"):
+        runs.with_params("* deck\n.param cycles=7\n", samples=21)
