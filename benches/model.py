@@ -3,7 +3,6 @@
 
 import dataclasses
 import json
-import resource
 import sys
 from pathlib import Path
 
@@ -57,12 +56,11 @@ def seed_figures(parameters_, seed):
 def main():
     try:
         corner = parameters.Corner.from_environment()
-        base = parameters.nominal(corner, offset=False)
-        weight_errors, unit_sigma = parameters.array_mismatch(corner, SEEDS)
-        offsets = parameters.comparator_offsets(corner, COMPARATOR_SEEDS)
+        measured = parameters.measure(corner, offset=False, array_seeds=SEEDS, comparator_seeds=COMPARATOR_SEEDS)
     except runs.RunError as error:
         sys.exit(f"model: {error}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    base, weight_errors, unit_sigma, offsets = (measured.parameters, measured.weight_errors, measured.unit_sigma,
+                                                measured.offsets_v)
     parameters.describe(base)
 
     # The comparator runs are too long for 40 seeds, so each seed draws its offset from their spread.
@@ -99,7 +97,7 @@ def main():
         "figures": {"sndr_db": sndr.tolist(), "sfdr_dbc": sfdr.tolist(), "dnl_lsb": dnl.tolist(), "inl_lsb": inl.tolist()},
     }
     (corner.folder / "model.json").write_text(json.dumps(record, indent=1))
-    print(f"block_cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    print(f"block_cpu_s = {sum(runs.CPU_S.values()):.1f}")
     print(f"unit_sigma_pct = {100 * unit_sigma:.4f}")
     print(f"offset_sigma_lsb = {offset_sigma / corner.lsb_v:.4f}")
     for name, (value, _) in worst.items():

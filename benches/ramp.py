@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Ramp command bench: the whole converter with its logic in co-simulation, at one corner."""
 
-import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -20,12 +20,6 @@ SHORTEST_DELAY_S = 1e-12
 SLOPE_SPAN_S = 1e-9
 
 
-def cpu_s():
-    # ngspice's rusage gives elapsed time only, so the CPU time is that of the finished children
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def slopes(record, instants):
     """Differential input slope at each sampling instant, over 1 ns either side."""
     time = record[:, 0]
@@ -36,9 +30,13 @@ def slopes(record, instants):
 
 
 def main():
+    # The model's block runs go alongside the transistor ramp, which they do not depend on.
     try:
         corner = parameters.Corner.from_environment()
-        transistor_cpu = transistor_ramp(corner)
+        with ThreadPoolExecutor(1) as pool:
+            model_runs = pool.submit(parameters.measure, corner.in_folder("model"), noise=False, workers=2)
+            transistor_ramp(corner)
+            model = model_runs.result().parameters
     except runs.RunError as error:
         sys.exit(f"ramp: {error}")
     try:
@@ -52,17 +50,14 @@ def main():
     codes = np.array([pair[3] for pair in pairs])
 
     # the model over the same sampled inputs, with its noise terms off
-    try:
-        model = parameters.nominal(corner, noise=False)
-    except runs.RunError as error:
-        sys.exit(f"ramp: model parameters: {error}")
     parameters.describe(model)
     model_codes = converter.convert(inputs, slopes(record, instants), model)
     for code, model_code in zip(codes, model_codes):
         print(f"transistor code {code}, model code {model_code}")
 
+    transistor_cpu = sum(cpu for deck, cpu in runs.CPU_S.items() if Path(deck).parent == corner.folder)
     print(f"cpu_s = {transistor_cpu:.1f}")
-    print(f"model_cpu_s = {cpu_s() - transistor_cpu:.1f}")
+    print(f"model_cpu_s = {sum(runs.CPU_S.values()) - transistor_cpu:.1f}")
     print(f"first_valid_conversion = {pairs[0][0]}")
     print(f"conversions = {len(pairs)}")
     print(f"code_at_min = {codes[0]}")
@@ -95,7 +90,6 @@ def transistor_ramp(corner):
     body = body.replace(".param period=", f".param bridge_delay={delay:.4e}\n.param period=", 1)
     deck = runs.write_deck(corner.folder, "ramp_run.sp", body, [corner.header, corner.netlist, runs.kit_cells()])
     runs.simulate(corner.folder, deck, "ramp_run.log")
-    return cpu_s()
 
 if __name__ == "__main__":
     main()

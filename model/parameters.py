@@ -2,6 +2,8 @@
 
 import dataclasses
 import math
+import shutil
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,6 +27,9 @@ SAMPLER_EDGE_S = 0.15e-9  # middle of the track fall
 # comparator trip search: 16 strobes over 32 mV, then 0.5 mV a strobe
 OFFSET_SEARCH = {"span": "32m", "strobes": 16}
 
+# block runs at once, each ngspice on one thread
+WORKERS = 4
+
 
 @dataclasses.dataclass(frozen=True)
 class Corner:
@@ -47,11 +52,19 @@ class Corner:
                    Path(runs.environment("SIGNOFF_NETLIST")), number("SIGNOFF_VDD"), number("SIGNOFF_TEMP"),
                    number("SIGNOFF_VREF"))
 
+    def in_folder(self, name):
+        """The same corner in a subfolder of its own, so that runs side by side keep their files apart."""
+        folder = self.folder / name
+        folder.mkdir(exist_ok=True)
+        if (self.folder / ".spiceinit").is_file():
+            shutil.copy(self.folder / ".spiceinit", folder)
+        return dataclasses.replace(self, folder=folder)
+
     @property
     def lsb_v(self):
         return 2 * self.vref / 2 ** converter.BITS
 
-    def run(self, bench, name, header=None, drop=(), kit=False, **params):
+    def run(self, bench, name, header=None, drop=(), kit=False, outputs=(), **params):
         """One deck of benches/ in the run folder, on the sign-off's header and netlist."""
         body = (BENCHES / f"{bench}.sp").read_text()
         for line in drop:
@@ -60,8 +73,7 @@ class Corner:
             body = body.replace(line + "\n", "")
         body = runs.with_params(body, **params)
         includes = [header or self.header, self.netlist] + ([runs.kit_cells()] if kit else [])
-        deck = runs.write_deck(self.folder, f"{name}.sp", body, includes)
-        return runs.simulate(self.folder, deck, f"{name}.log")
+        return runs.simulate_once(self.folder, body, name, includes, outputs)
 
     def record(self, name, columns):
         try:
@@ -74,7 +86,7 @@ class Corner:
 
 def array_steps(corner, loads, header=None, name="array_weights"):
     """Each side's top-plate steps in V for a vref step of each bottom plate, and the unit capacitance."""
-    text = corner.run("array_weights", name, header=header, loads=loads)
+    text = corner.run("array_weights", name, header=header, outputs=["array_weights.txt"], loads=loads)
     try:
         by_side = steps(corner.record("array_weights.txt", 12), corner.vref / 2, signs=(1, 1))
     except ValueError as error:
@@ -116,21 +128,25 @@ def array_mismatch(corner, seeds):
 
 # sampling network
 
-def sampling(corner, charge_gain):
+def held_samples(corner):
+    """Sampling instants and held differential top-plate voltages of the sampler run."""
+    corner.run("sampler", "sampler", outputs=["sampler.txt"], samples=SAMPLER_SAMPLES, cycles=SAMPLER_CYCLES)
+    record = corner.record("sampler.txt", 2)
+    if len(record) != SAMPLER_SAMPLES:
+        raise runs.RunError(f"sampler.txt holds {len(record)} samples, {SAMPLER_SAMPLES} wanted")
+    return record[:, 0] - CLOCK_S / 2 + SAMPLER_EDGE_S, record[:, 1]
+
+
+def sampling(instants, held, charge_gain, vref):
     """Sampling nonlinearity fitted to the held samples of a coherent full-scale tone.
 
     The held differential top-plate voltage, divided by the charge sharing of the margin capacitor,
     is fitted as gain * x + offset + a2 * x**2 + a3 * x**3 + aperture * dx/dt at each sampling instant.
     """
-    corner.run("sampler", "sampler", samples=SAMPLER_SAMPLES, cycles=SAMPLER_CYCLES)
-    record = corner.record("sampler.txt", 2)
-    if len(record) != SAMPLER_SAMPLES:
-        raise runs.RunError(f"sampler.txt holds {len(record)} samples, {SAMPLER_SAMPLES} wanted")
-    instants = record[:, 0] - CLOCK_S / 2 + SAMPLER_EDGE_S
-    held = record[:, 1] / charge_gain
+    held = held / charge_gain
     angular = 2 * math.pi * SAMPLER_CYCLES / (SAMPLER_SAMPLES * SAMPLER_PERIOD_S)
-    inputs = corner.vref * np.sin(angular * instants)
-    slopes = corner.vref * angular * np.cos(angular * instants)
+    inputs = vref * np.sin(angular * instants)
+    slopes = vref * angular * np.cos(angular * instants)
     basis = np.column_stack([inputs, np.ones_like(inputs), inputs ** 2, inputs ** 3, slopes])
     coefficients, *_ = np.linalg.lstsq(basis, held, rcond=None)
     residual = held - basis @ coefficients
@@ -141,8 +157,8 @@ def sampling(corner, charge_gain):
 # comparator
 
 def comparator_offset(corner, header=None, name="comparator_offset"):
-    corner.run("comparator_offset", name, header=header, kit=True,
-               drop=[".include sg13g2_stdcell.spice"], **OFFSET_SEARCH)
+    corner.run("comparator_offset", name, header=header, kit=True, drop=[".include sg13g2_stdcell.spice"],
+               outputs=["offset.txt"], **OFFSET_SEARCH)
     try:
         trip, _ = trip_point(corner.record("offset.txt", 5), corner.vdd)
     except ValueError as error:
@@ -150,9 +166,9 @@ def comparator_offset(corner, header=None, name="comparator_offset"):
     return trip
 
 
-def comparator_offsets(corner, seeds):
-    return np.array([comparator_offset(corner, runs.mismatch_header(corner.header, corner.folder, seed),
-                                       f"comparator_offset_seed{seed}") for seed in seeds])
+def seeded_offset(corner, seed):
+    return comparator_offset(corner, runs.mismatch_header(corner.header, corner.folder, seed),
+                             f"comparator_offset_seed{seed}")
 
 
 def comparator_noise_v(corner):
@@ -163,18 +179,23 @@ def comparator_noise_v(corner):
 
 # DAC settling and hold droop
 
-def settling(corner, step_v):
-    """Time constant of a single-pole fit to the first switched step, and the time the step has.
-
-    The settle run gives the time from the control edge to 0.5 LSB and the driver delay, and an
-    exponential from the driver edge covers ln(step / 0.5 LSB) time constants in between.
-    """
+def settle_times(corner):
+    """Time from the control edge to 0.5 LSB of the first switched step, and the driver delay."""
     text = corner.run("settle", "settle", drop=["set filetype=binary", "write stress.raw"])
     settle_s = runs.measured(text, "time_ns") * 1e-9
     delay_s = runs.measured(text, "driver_delay_ns") * 1e-9
     if settle_s <= delay_s:
         raise runs.RunError(f"the first step settles in {settle_s} s, within its driver delay of {delay_s} s")
-    tau = (settle_s - delay_s) / math.log(step_v / (0.5 * corner.lsb_v))
+    return settle_s, delay_s
+
+
+def settling(settle_s, delay_s, step_v, lsb_v):
+    """Time constant of a single-pole fit to the first switched step, and the time the step has.
+
+    An exponential from the driver edge covers ln(step / 0.5 LSB) time constants between the driver
+    delay and the settling time.
+    """
+    tau = (settle_s - delay_s) / math.log(step_v / (0.5 * lsb_v))
     return tau, CLOCK_S / 2 - delay_s
 
 
@@ -189,34 +210,59 @@ def droop_per_s(corner):
 
 # parameter sets
 
-def nominal(corner, offset=True, noise=True):
-    """Parameters of the mismatch-free converter at the corner.
+@dataclasses.dataclass(frozen=True)
+class Measured:
+    parameters: converter.Parameters  # mismatch-free, comparator offset zero unless measured
+    weight_errors: np.ndarray  # a row of bit-weight errors in units for each array seed
+    unit_sigma: float  # relative, fitted to the array seeds
+    offsets_v: np.ndarray  # comparator offset of each comparator seed
 
-    offset=False leaves the comparator's offset at zero and noise=False its noise, for callers that
-    set the one from mismatch runs or never draw the other.
+
+def measure(corner, offset=True, noise=True, array_seeds=(), comparator_seeds=(), workers=WORKERS):
+    """Every block run at the corner, workers at a time, each in a folder of its own.
+
+    offset=True measures the comparator's offset without mismatch and noise=True its noise. The
+    array and comparator seeds run on the kit's mismatch sections.
     """
-    weights, parasitic, unit_f = array(corner)
-    total = weights.sum() + 1.0 + parasitic
-    margin = 5
-    charge_gain = (total - weights[margin]) / total
-    fitted, _ = sampling(corner, charge_gain)
-    tau, window = settling(corner, corner.vref * weights[-1] / total)
-    return converter.Parameters(
-        bit_weights_units=tuple(weights),
-        dummy_units=1.0,
-        parasitic_units=parasitic,
-        margin_capacitor=margin,
-        reference_v=corner.vref,
-        ktc_noise_v=converter.ktc_noise_v(corner.temp, (total - weights[margin]) * unit_f),
-        droop_per_s=droop_per_s(corner),
-        first_decision_s=CLOCK_S / 2,
-        clock_period_s=CLOCK_S,
-        comparator_offset_v=comparator_offset(corner) if offset else 0.0,
-        comparator_noise_v=comparator_noise_v(corner) if noise else 0.0,
-        settling_window_s=window,
-        settling_tau_s=tau,
-        **fitted,
-    )
+    with ThreadPoolExecutor(workers) as pool:
+        def submit(function, folder, *arguments):
+            return pool.submit(function, corner.in_folder(folder), *arguments)
+
+        # longest first
+        samples = submit(held_samples, "sampler")
+        settle = submit(settle_times, "settle")
+        hold = submit(droop_per_s, "hold")
+        seeded = [submit(seeded_offset, f"comparator_seed{seed}", seed) for seed in comparator_seeds]
+        nominal_offset = submit(comparator_offset, "comparator_offset") if offset else None
+        comparator_noise = submit(comparator_noise_v, "comparator_noise") if noise else None
+        array_run = submit(array, "array")
+        mismatch = submit(array_mismatch, "array_seeds", array_seeds) if array_seeds else None
+
+        weights, parasitic, unit_f = array_run.result()
+        total = weights.sum() + 1.0 + parasitic
+        margin = 5
+        charge_gain = (total - weights[margin]) / total
+        fitted, _ = sampling(*samples.result(), charge_gain, corner.vref)
+        tau, window = settling(*settle.result(), corner.vref * weights[-1] / total, corner.lsb_v)
+        parameters = converter.Parameters(
+            bit_weights_units=tuple(weights),
+            dummy_units=1.0,
+            parasitic_units=parasitic,
+            margin_capacitor=margin,
+            reference_v=corner.vref,
+            ktc_noise_v=converter.ktc_noise_v(corner.temp, (total - weights[margin]) * unit_f),
+            droop_per_s=hold.result(),
+            first_decision_s=CLOCK_S / 2,
+            clock_period_s=CLOCK_S,
+            comparator_offset_v=nominal_offset.result() if offset else 0.0,
+            comparator_noise_v=comparator_noise.result() if noise else 0.0,
+            settling_window_s=window,
+            settling_tau_s=tau,
+            **fitted,
+        )
+        weight_errors, unit_sigma = mismatch.result() if mismatch else (np.zeros((0, dac.BITS - 1)), float("nan"))
+        offsets = np.array([job.result() for job in seeded])
+    return Measured(parameters, weight_errors, unit_sigma, offsets)
 
 
 def describe(parameters):

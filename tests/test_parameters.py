@@ -13,6 +13,12 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" 
 KIT_UNIT_SIGMA = 0.01 / np.sqrt(1.6 * 1.6)  # cap_cmim: 1 % over the square root of the area in um2
 
 
+@pytest.fixture(autouse=True)
+def own_shared_runs(tmp_path, monkeypatch):
+    # every test makes its own block runs, never one left in the build tree
+    monkeypatch.setattr(runs, "SHARED", tmp_path / "shared_runs")
+
+
 def typical_corner(folder):
     """A run folder with the header and netlist that the sign-off writes at typical, from the schematics."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -52,7 +58,7 @@ def test_array_mismatch_runs_give_the_kit_sigma(tmp_path):
 def test_comparator_mismatch_runs_give_an_offset_spread(tmp_path):
     corners = [typical_corner(tmp_path / f"seed{seed}") for seed in (1, 2)]
     with ThreadPoolExecutor(2) as pool:
-        offsets = list(pool.map(lambda pair: parameters.comparator_offsets(pair[0], [pair[1]])[0], zip(corners, (1, 2))))
+        offsets = list(pool.map(parameters.seeded_offset, corners, (1, 2)))
     assert np.std(offsets, ddof=1) > 0
 
 
@@ -75,7 +81,7 @@ def fake(folder, log="", files=()):
 
 def test_missing_block_record_fails(tmp_path):
     with pytest.raises(runs.RunError, match="sampler.txt"):
-        parameters.sampling(fake(tmp_path), 0.94)
+        parameters.held_samples(fake(tmp_path))
 
 
 def test_garbled_block_record_fails(tmp_path):
@@ -87,12 +93,12 @@ def test_garbled_block_record_fails(tmp_path):
 def test_short_sampler_record_fails(tmp_path):
     rows = "".join(f"{index * 1e-7:.6e} 0.1\n" for index in range(parameters.SAMPLER_SAMPLES - 1))
     with pytest.raises(runs.RunError, match="samples"):
-        parameters.sampling(fake(tmp_path, files=[("sampler.txt", rows)]), 0.94)
+        parameters.held_samples(fake(tmp_path, files=[("sampler.txt", rows)]))
 
 
 def test_missing_measurement_fails(tmp_path):
     with pytest.raises(runs.RunError, match="driver_delay_ns"):
-        parameters.settling(fake(tmp_path, log="time_ns = 5.0\n"), 0.48)
+        parameters.settle_times(fake(tmp_path, log="time_ns = 5.0\n"))
     with pytest.raises(runs.RunError, match="late"):
         parameters.droop_per_s(fake(tmp_path, log="held = 0.93\nearly = 0.93\n"))
 
@@ -129,3 +135,38 @@ def test_mismatch_header_switches_every_section(tmp_path):
 def test_a_missing_parameter_line_fails():
     with pytest.raises(runs.RunError, match="samples"):
         runs.with_params("* deck\n.param cycles=7\n", samples=21)
+
+
+def test_sampling_fit_recovers_a_known_network():
+    period = parameters.SAMPLER_PERIOD_S
+    instants = 40e-9 + 2 * 38.46e-9 + period * np.arange(1, parameters.SAMPLER_SAMPLES + 1)
+    angular = 2 * np.pi * parameters.SAMPLER_CYCLES / (parameters.SAMPLER_SAMPLES * period)
+    inputs, slopes = np.sin(angular * instants), angular * np.cos(angular * instants)
+    known = {"gain": 0.993, "offset_v": 40e-6, "second_order_per_v": 2e-5, "third_order_per_v2": -4e-4,
+             "aperture_s": -0.2e-9}
+    held = 0.94 * (known["gain"] * inputs + known["offset_v"] + known["second_order_per_v"] * inputs ** 2
+                   + known["third_order_per_v2"] * inputs ** 3 + known["aperture_s"] * slopes)
+    fitted, residual = parameters.sampling(instants, held, 0.94, 1.0)
+    for name, value in known.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-6, abs=1e-12), name
+    assert residual < 1e-9
+
+
+def test_settling_inverts_a_single_pole():
+    tau, delay, step, lsb = 2e-9, 1e-9, 0.48, 2.0 / 1024
+    settle = delay + tau * np.log(step / (0.5 * lsb))
+    fitted_tau, window = parameters.settling(settle, delay, step, lsb)
+    assert fitted_tau == pytest.approx(tau, rel=1e-9)
+    assert window == pytest.approx(38.46e-9 / 2 - delay, rel=1e-9)
+
+
+def test_an_identical_run_is_made_once(tmp_path):
+    corner = typical_corner(tmp_path / "first")
+    other = typical_corner(tmp_path / "second")
+    first, _ = parameters.array_steps(corner, loads=0)
+    second, _ = parameters.array_steps(other, loads=0)
+    assert np.array_equal(first, second)
+    assert len(list(runs.SHARED.glob("*/done"))) == 1
+    third, _ = parameters.array_steps(other, loads=0, header=runs.mismatch_header(other.header, other.folder, 2))
+    assert not np.array_equal(first, third)
+    assert len(list(runs.SHARED.glob("*/done"))) == 2
