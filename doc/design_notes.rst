@@ -270,6 +270,16 @@ Comparator offset runs
    take the model bench far past its 10 minutes. The model runs three seeds on the kit's mismatch
    sections at the corner and draws each of its 40 seeds' offsets from their spread with a fixed seed.
 
+CI past 45 minutes with the model
+   The first CI run with the model and the ramp's agreement took over 50 minutes. The sign-off starts
+   benches in the order of the specification's rows, so the 21-minute power run started only after the
+   ramp, model, sampler, settle and noise runs of every corner had been started, 17.5 minutes in, and
+   the planted array fault ran the model bench again at every corner after the main run. The ramp and
+   the model bench also made the same array, sampler, settle and hold runs at each corner. The block runs
+   now go four at a time, the ramp's alongside its transistor run, and a run whose deck and included
+   files (comment lines aside) match one already made in the build tree is taken from it, so each is made
+   once a corner. The CI time in the README is from the run after this change.
+
 Logic and flow
 --------------
 
