@@ -51,7 +51,9 @@ signoff: rtl layout
 	signoff run signoff/cdac.toml
 	signoff run $(CONFIG)
 
-test: pytest signoff
+# pytest beside the sign-off, to save its minute of CI
+test:
+	$(MAKE) -j2 pytest signoff
 
 clean:
 	rm -rf build

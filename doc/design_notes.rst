@@ -276,7 +276,7 @@ CI past 45 minutes with the model
    ramp, model, sampler, settle and noise runs of every corner had been started, 17.5 minutes in, and
    the planted array fault ran the model bench again at every corner after the main run. The ramp and
    the model bench also made the same array, sampler, settle and hold runs at each corner. The block runs
-   now go four at a time, the ramp's alongside its transistor run, and a run whose deck and included
+   now go eight at a time in the model bench and two at a time alongside the ramp's transistor run, and a run whose deck and included
    files (comment lines aside) match one already made in the build tree is taken from it, so each is made
    once a corner. The CI time in the README is from the run after this change.
 

@@ -18,8 +18,8 @@ CLOCK_S = 38.46e-9
 HOLD_CLOCKS = 11  # sample to the return of every pair in benches/hold.sp
 HOLD_READS_S = (20e-9, 30e-9)  # after the return, late enough for the plates at slow_cold
 
-# sampler run: 13 samples of one cycle, 0.77 MHz at the deck's 100 ns period
-SAMPLER_SAMPLES = 13
+# sampler run: 9 samples of one cycle, 1.1 MHz at the deck's 100 ns period
+SAMPLER_SAMPLES = 9
 SAMPLER_CYCLES = 1
 SAMPLER_PERIOD_S = 100e-9
 SAMPLER_EDGE_S = 0.15e-9  # middle of the track fall
@@ -28,7 +28,7 @@ SAMPLER_EDGE_S = 0.15e-9  # middle of the track fall
 OFFSET_SEARCH = {"span": "32m", "strobes": 16}
 
 # block runs at once, each ngspice on one thread
-WORKERS = 4
+WORKERS = 8
 
 
 @dataclasses.dataclass(frozen=True)
