@@ -51,9 +51,7 @@ signoff: rtl layout
 	signoff run signoff/cdac.toml
 	signoff run $(CONFIG)
 
-# pytest beside the sign-off, to save its minute of CI
-test:
-	$(MAKE) -j2 pytest signoff
+test: pytest signoff
 
 clean:
 	rm -rf build

@@ -308,6 +308,12 @@ cmp_clk ahead of the registers
    registers' mean clock. The dec budget counts from the registers' clock, so it is pessimistic by that
    much, and the DAC's settling window before the next strobe is about 0.3 ns shorter than counted.
 
+Flow under a parallel make
+   A CI run with pytest and the sign-off under ``make -j2`` lost the flow rows: the job flags reached
+   the flow's own make through MAKEFLAGS, and the stock flow stopped with no rule for
+   ``2_1_floorplan.sdc``. flow/run.py now clears the make variables before it starts the flow, and CI
+   runs pytest and the sign-off one after the other again.
+
 Crossings
 ---------
 

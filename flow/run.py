@@ -121,10 +121,13 @@ def run_flow(work):
         f"WORK_HOME={work}",
         f"NUM_CORES={THREADS}",
     ]
+    # A make that calls this script passes its job flags down, and the flow is not safe in parallel.
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     log = work / "flow.log"
     start = time.monotonic()
     with log.open("w") as out:
-        result = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, cwd=work)
+        result = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, cwd=work, env=environment)
     wall = time.monotonic() - start
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"flow run: {wall:.0f} s wall, {usage.ru_utime + usage.ru_stime:.0f} s CPU", file=sys.stderr)
