@@ -28,27 +28,36 @@ before it closes them onto vcm.
 
 ## Results
 
-Every figure below is from the sign-off run in CI on a clean clone of commit 093621c, 2026-12-25
-(`.ci/run`, which runs `signoff run signoff/cdac.toml` and `signoff run signoff/sar_adc.toml`). "Worst"
-is the worst corner of the row's corners. Transistor figures are simulated from the hand-written
-netlists (schematic); wherever a bench holds the array, the array is its layout extraction.
+Every figure below is from the sign-off run in CI on a clean clone of commit d870c9a, 2026-12-25
+(`.ci/run`, which runs `signoff run signoff/cdac.toml` and `signoff run signoff/sar_adc.toml`). The
+datasheet (`doc/datasheet.rst`) gives every locked row at every corner. "Worst" is the worst corner of
+the row's corners. Transistor figures are simulated from the hand-written netlists; wherever a bench
+holds the array, the array is its layout extraction. Model figures are the worst of 40 mismatch seeds.
 
 | Row | Limit | Result | Corners | Simulated as |
 |---|---|---|---|---|
 | converts_typical | at most 1 LSB | 0.62 LSB, end codes 17 and 1007 at -1.0 and +1.0 V | typical | transistors, logic in co-simulation |
-| converts | at most 1 LSB | worst 0.62 LSB (typical); slow_cold 0.61, fast_hot 0.40, fast 0.40, slow 0.39; end codes 15 to 17 and 1006 to 1008 | all five | transistors, logic in co-simulation |
-| first_code_after_reset (project) | conversion 2 | 2 | typical | transistors, logic in co-simulation |
-| sampler_thd | at most -70 dBc | worst -70.9 dBc (fast_hot); typical -79.3, slow -81.4, slow_cold -77.5, fast -77.2 | all five | transistors, extracted array |
+| converts | at most 1 LSB | worst 0.62 LSB (typical); slow_cold 0.61, fast_hot 0.40, fast 0.40, slow 0.39 | all five | transistors, logic in co-simulation |
+| model_agreement | at most 1 LSB | 1 LSB at every corner | all five | model against transistors |
+| sndr | at least 57.5 dB | worst 59.81 dB (fast_hot); typical 60.35 | all five | model |
+| sfdr | at least 66 dBc | worst 67.68 dBc (fast); typical 69.28 | all five | model |
+| dnl | at most 0.6 LSB | worst 0.37 LSB (fast) | all five | model |
+| inl | at most 1.0 LSB | worst 0.58 LSB (fast_hot) | all five | model |
+| sndr_stretch | at least 59.5 dB | met, worst 59.81 dB | all five | model |
+| sfdr_stretch | at least 72 dBc | missed, 67.68 to 71.92 dBc | all five | model |
+| sampler_thd | at most -70 dBc | worst -70.9 dBc (fast_hot); typical -79.3 | all five | transistors, extracted array |
 | dac_settling | at most 20 ns | worst 14.95 ns (slow_cold); typical 4.81 | all five | transistors, extracted array |
 | comparator_noise | at most 0.25 LSB rms | worst 0.128 LSB rms (fast, 125 C) | all five at 125 C | transistors, estimate from .noise |
 | power | at most 250 uW | 64.8 uW: analog 25.0, logic 37.0, vrefp 2.9, vcm -0.1 | typical | transistors, logic as transistors |
-| sndr, sfdr, dnl, inl, model_agreement | | no figure: the model is not built | | model |
-| logic_bench, logic_bench_length, logic_reset, flow_routing, flow_setup, flow_hold | | no figure: not built | | |
+| logic_bench, logic_bench_length | no failure, at least 1,024 conversions | 0 failures in 1,682 conversions | | RTL in Icarus |
+| logic_reset | no unknown output | 0 | | RTL and netlist in Icarus |
+| flow_routing, flow_setup, flow_hold | no violation, no negative slack | 0 violations, setup slack 0.49 ns, hold slack 0.12 ns | slow and fast Liberty | OpenROAD |
+| first_code_after_reset (project) | conversion 2 | 2 | typical | transistors, logic in co-simulation |
 | comparator_delay (project) | at most 15 ns | 12.84 ns | slow_cold | transistors |
 | transistor_logic (project) | at most 1 LSB | 0.29 LSB over three conversions | typical | transistors, logic as transistors |
 | comparator_offset (project) | sigma at most 3 LSB | 1.39 LSB (typical), 1.04 LSB (slow_cold), 12 seeds | typical, slow_cold | transistors |
-| dac_mismatch (project) | at most 0.12 LSB rms, every seed | worst 0.089 LSB rms of 10 seeds | typical | array schematic, transistor drivers |
-| dac_unit_sigma (project) | 0.50% to 0.75% | 0.85%, mean of 10 seeds (open) | typical | array schematic |
+| dac_mismatch (project) | at most 0.12 LSB rms, every seed | worst 0.089 LSB rms of 10 seeds | typical | transistor drivers, extracted array |
+| dac_unit_sigma (project) | 0.50% to 0.75% | 0.85%, mean of 10 seeds (open) | typical | extracted array |
 | switch_ron (project) | at most 100 ohm | worst 88.9 ohm (slow); fast 44.5 | all five | transistors |
 | hold (project) | at most 0.1 LSB | 0.066 LSB | fast_hot | transistors, extracted array |
 | tie_leak (project) | at most 1000 pA | 0.00005 pA | fast_hot | transistors |
@@ -62,26 +71,33 @@ netlists (schematic); wherever a bench holds the array, the array is its layout 
 | driver_release_settling (project) | at most 19 ns | worst 21.04 ns (slow_cold, open); slow 11.3 | all five | transistors, extracted array |
 | top_plate_parasitic (array) | at most 2.5% | 1.90% typical, 1.75% slow, 2.08% fast; DRC clean, LVS match | typical, slow, fast | layout extraction |
 
-The ramp command measured its own CPU time (ngspice's children, as the operating system counts them)
-in the same run: 403 s at typical, 419 s at slow_cold, 390 s at slow, 429 s at fast and 363 s at
-fast_hot, against 10 minutes a corner. The planted faults, a bottom-plate strap of the array on the
-wrong bit and the boost capacitor of the sampling switch bypassed, failed LVS and switch_ron in the
-same CI run, as they must.
+The ramp and model commands measured the CPU time of each ngspice run they made (the operating
+system's count for that child) in the same run. The ramp's transistor runs took 469 s at typical, 427 s
+at slow, 498 s at slow_cold, 513 s at fast and 425 s at fast_hot. Its block runs for the model took
+another 38 to 303 s a corner, and the runs that the model bench had already made at that corner were
+taken from it. The model bench's own block runs took 160 to 387 s a corner. The three planted faults of
+the converter (the boost capacitor of the sampling switch bypassed, two bit capacitors swapped in the
+array's port list, and each decision registered into the wrong driver pair) failed switch_ron, dnl and
+logic_bench in the same CI run, and the array's strap fault failed LVS, as they must.
 
 ## Setup and use
 
 The kit (IHP SG13G2 under `$PDK_ROOT`, default `/opt/pdk`), ngspice 45 with its d_cosim code model and
-Icarus support, Icarus Verilog, Yosys and `signoff` must be installed. The project's Python packages
-(numpy, pytest, gdstk) are in `requirements.txt`.
+Icarus support, Icarus Verilog, Yosys, OpenROAD-flow-scripts (`$FLOW_HOME`) and `signoff` must be
+installed. The project's Python packages (numpy, pytest, gdstk, matplotlib) are in `requirements.txt`.
 
 ```
 python3 -m pip install -r requirements.txt && make ramp    # the whole converter on a ramp at typical
 make test                                                  # pytest, then the whole sign-off
+make plots RUN="..."                                       # datasheet plots and results table
 ```
 
 `make ramp` synthesises the logic, compiles it for co-simulation, draws the array and runs the ramp
 bench at typical. It prints each code with its sampled input and the largest code error after a
 best-fit gain and offset. `make test` is what CI runs (`.ci/run` installs the packages first).
+`make plots` reads the run folders that the last `signoff run signoff/sar_adc.toml` left in
+`build/signoff/sar_adc/spec` and writes the datasheet's plots and `doc/results.rst`. RUN names that
+run in the table.
 
 ## Simulating the whole converter
 
@@ -101,6 +117,31 @@ the power. It converts three codes after the discarded one, reads the pin curren
 wires over those three conversions, and prints their code error and the avdd and dvdd deviation at
 each comparator strobe.
 
+## The model
+
+The linearity and dynamic rows are judged on a numpy model (`model/converter.py`), because 40 mismatch
+seeds of a 2048-point tone are far beyond a transistor run. The model bench (`benches/model.py`, a
+command bench) first measures the model's parameters with block runs at its corner, through the
+sign-off's header and netlist: the bit weights and top-plate parasitic of the extracted array with the
+switches and comparator on it, a fit to the sampler's held samples, the comparator's .noise estimate,
+the first DAC step's settling and the hold droop. The array and the comparator are also run on the
+kit's mismatch sections with a fixed seed a run. It then converts a 2.0 Vpp tone at 995.1 kHz and a
+slow ramp for each of 40 seeds and prints the worst seed's SNDR, SFDR, DNL and INL.
+
+The ramp bench runs the same parameter runs after its transistor ramp, converts the ramp's sampled
+inputs with the model's noise terms off, and prints the largest code difference (model_agreement).
+The datasheet (`doc/datasheet.rst`) lists each mechanism and the run that sets it.
+
+## Logic
+
+`tb/sar_logic_tb.sv` checks the logic in Icarus around an ideal MCS array and comparator, over 1,682
+conversions of random inputs, both ends of the range and every major transition, with a reset in
+mid-conversion and one held for 10 us (`benches/logic_bench.py`). `tb/sar_logic_reset_tb.sv` counts
+unknown outputs from the first clock edge in reset on, on the RTL and on the synthesised netlist
+(`benches/logic_reset.py`). `flow/run.py` runs the stock OpenROAD flow on the logic with the kit's slow
+and fast Liberty and a 5% derate, and reads route violations and the worst setup and hold slack from
+the flow's reports.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command, which is installed on the build machines and is not
@@ -111,17 +152,14 @@ extraction and its top-plate parasitic. Only a last line of SIGNOFF PASS is sign
 open the run ends in SIGNOFF OPEN, and `signoff/pending` lists each open row with its best figure and
 reason.
 
-In CI on this machine (8 cores), `.ci/run` took 1,627 s (27 minutes) after installation for the whole
+In CI on this machine (8 cores), `.ci/run` took 2,523 s (42 minutes) after installation for the whole
 of `make test`: pytest, the array's sign-off and the converter's sign-off, on a clean clone of commit
-093621c on 2026-12-25.
+d870c9a on 2026-12-25. The converter's sign-off spent 2,122 s on its rows, most of it waiting for the
+21-minute power run, which the sign-off starts after the ramp, model, sampler, settle and noise runs,
+and 347 s on the planted faults.
 
 ## What is not built or not met
 
-- The numpy model, its block-parameter runs and its agreement with the transistor ramp are not built, so
-  sndr, sfdr, dnl, inl and model_agreement have no figure, and the planted fault of two swapped bit
-  capacitors, which must move a model figure, is not built.
-- The self-checking logic bench, the Icarus reset test, the OpenROAD flow script and the logic's planted
-  fault are not built.
 - Not met, with their best figures and reasons in `signoff/pending`: switch_stress (1.335 V at fast,
   where the avdd pin itself rings to 1.325 V), switch_junction (0.082 V), driver_stress (1.353 V),
   driver_junction (0.145 V), driver_release_settling (21.04 ns at slow_cold) and dac_unit_sigma
@@ -131,18 +169,23 @@ of `make test`: pytest, the array's sign-off and the converter's sign-off, on a 
   strobe, against the 10 mV of the decap budget in the architecture. Both are on the pending list.
 - No block but the array is drawn; the switch, drivers, comparator and decap are simulated from their
   netlists.
+- The logic testbench does not catch a reset synchroniser cut to one flip-flop: it asks only that
+  track rises within three cycles of the release (found by a scratch mutation run of the RTL).
+- The specification asks for two kit rules (LU.b and the wide-metal spacing) to be measured by a
+  script of the project's own as well. The sign-off's DRC deck judges both, and the project writes no
+  check that the sign-off makes, so that script is not written.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file; `cdac.sp` is written by `gen_cdac.py`; `sar_core.sp` holds the analog core and `sar_adc.sp` adds the logic |
-| rtl/ | SAR logic in SystemVerilog |
-| flow/ | Yosys synthesis script and the script that writes the logic as a SPICE subcircuit |
+| rtl/, tb/ | SAR logic in SystemVerilog, its self-checking testbench and its reset test |
+| flow/ | Yosys synthesis script, the script that writes the logic as a SPICE subcircuit, and the OpenROAD flow's configuration, SDC and run script |
 | layout/ | gdstk script that draws the array into `build/layout/cdac.gds` |
-| benches/ | ngspice decks, their post scripts, the ramp command and the co-simulation wrapper |
-| model/ | spectrum, linearity and capacitor-weight code used by the benches |
+| benches/ | ngspice decks, their post scripts, the ramp, model and logic commands and the co-simulation wrapper |
+| model/ | converter model, its parameter runs, spectrum, linearity and capacitor-weight code |
 | sizing/ | gm/ID and delay table generators and the generated tables |
 | signoff/ | locked limits copy, the two sign-off configurations and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design review table, design notes and the layout plot |
+| doc/ | datasheet, its results table and plots (written by `doc/plots.py`), design review table and design notes |
