@@ -148,7 +148,22 @@ def layout(gds):
 
 
 CORNERS = ("typical", "slow", "slow_cold", "fast", "fast_hot")
-NETLISTS = {"schematic": "schematic", "extracted": "extracted array", "model": "model"}
+TRANSISTORS = "transistors, extracted array"
+MODEL = "model, block runs on the extracted array"
+SIMULATED_AS = {
+    "converts_typical": TRANSISTORS + ", logic co-simulated",
+    "converts": TRANSISTORS + ", logic co-simulated",
+    "model_agreement": "model against " + TRANSISTORS,
+    "sndr": MODEL, "sfdr": MODEL, "dnl": MODEL, "inl": MODEL, "sndr_stretch": MODEL, "sfdr_stretch": MODEL,
+    "sampler_thd": TRANSISTORS,
+    "dac_settling": TRANSISTORS,
+    "comparator_noise": "transistors, .noise estimate at 125 C",
+    "power": TRANSISTORS + ", logic as transistors",
+    "logic_bench": "RTL in Icarus", "logic_bench_length": "RTL in Icarus",
+    "logic_reset": "RTL and synthesised netlist in Icarus",
+    "flow_routing": "OpenROAD", "flow_setup": "OpenROAD, slow and fast Liberty",
+    "flow_hold": "OpenROAD, slow and fast Liberty",
+}
 
 
 def limit_text(row):
@@ -168,7 +183,7 @@ def results(spec, run):
     values = {}
     with open(path, newline="") as stream:
         for entry in csv.DictReader(stream):
-            values[(entry["row"], entry["where"])] = (float(entry["value"]), entry["netlist"])
+            values[(entry["row"], entry["where"].split()[0].rstrip(","))] = float(entry["value"])
     rows = tomllib.loads((ROOT / "signoff" / "sar_adc.limits.toml").read_text())["spec"]
 
     header = ["Row", "Limit", *CORNERS, "Simulated as"]
@@ -178,10 +193,11 @@ def results(spec, run):
         if cells is None:
             row = rows[index - 1]
             figures = [values.get((row["name"], corner)) for corner in CORNERS]
-            kinds = sorted({NETLISTS.get(figure[1], figure[1]) for figure in figures if figure})
+            if all(figure is None for figure in figures):
+                sys.exit(f"plots: the run has no figure of {row['name']}")
             cells = [row["name"] + (" (stretch)" if row.get("stretch") else ""), limit_text(row)]
-            cells += [f"{figure[0]:.4g}" if figure else "" for figure in figures]
-            cells.append(", ".join(kinds) if kinds else "no figure")
+            cells += ["" if figure is None else f"{figure:.4g}" for figure in figures]
+            cells.append(SIMULATED_AS[row["name"]])
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}" for cell in cells[1:]]
     (ROOT / "doc" / "results.rst").write_text("\n".join(lines) + "\n")
