@@ -7,17 +7,16 @@ from pathlib import Path
 import numpy as np
 
 from model import metrics
+from model.metrics import crossings
 
 # columns that the ramp and power decks write
 TIME, INP, INN, TRACK, DVALID = range(5)
 DOUT = slice(5, 15)
 
-
-def crossings(time, wave, level, rising):
-    above = wave > level
-    edges = np.flatnonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])
-    fraction = (level - wave[edges]) / (wave[edges + 1] - wave[edges])
-    return time[edges] + fraction * (time[edges + 1] - time[edges])
+# columns of the ramp deck's plate record
+CLOCK, TOPP, TOPN = range(1, 4)
+STROBES = 10  # decisions 9 to 0
+READ_BEFORE_S = 2e-9  # the plates are read this long before a strobe, clear of its kickback
 
 
 def read_record(path):
@@ -48,6 +47,26 @@ def conversions(record, vdd):
         code = int(sum(int(bit) << (9 - index) for index, bit in enumerate(bits)))
         pairs.append((number, at, differential, code))
     return pairs
+
+
+def plate_readings(plates, instants, vdd):
+    """Differential top-plate voltage before the first and before the last strobe after each sampling instant."""
+    time = plates[:, TIME]
+    differential = plates[:, TOPP] - plates[:, TOPN]
+    strobes = crossings(time, plates[:, CLOCK], vdd / 2, rising=True)
+    instants = np.asarray(instants, dtype=float)
+    if np.any(np.diff(instants) <= 0):
+        raise ValueError("the sampling instants are not in order")
+    held, residue = [], []
+    for at, following in zip(instants, np.r_[instants[1:], np.inf]):
+        own = strobes[(strobes > at) & (strobes < following)]
+        if own.size != STROBES:
+            raise ValueError(f"{own.size} strobes follow the sample at {at * 1e9:.1f} ns, {STROBES} wanted")
+        if own[0] - READ_BEFORE_S < at or own[-1] > time[-1]:
+            raise ValueError(f"the strobes after {at * 1e9:.1f} ns leave no time to read the plates")
+        held.append(np.interp(own[0] - READ_BEFORE_S, time, differential))
+        residue.append(np.interp(own[-1] - READ_BEFORE_S, time, differential))
+    return np.array(held), np.array(residue)
 
 
 def report(pairs, expected, bench):

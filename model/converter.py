@@ -108,7 +108,37 @@ def convert(inputs, slopes, parameters, rng=None):
 
     samples = with_ktc_noise(sampled_v(inputs, slopes, parameters), parameters, rng)
     held = after_margin_v(samples, parameters)
-    return output_code(successive_approximation(held, samples, parameters, rng))
+    decisions, _ = successive_approximation(held, samples, parameters, rng)
+    return output_code(decisions)
+
+
+def unquantized_code(inputs, slopes, parameters):
+    """Decisions 9 to 1 with nominal weights plus the residue that decision 0 sees, in LSB of the top
+    plates (the step of capacitor 0), with every noise term off; a code rounds to it."""
+    inputs = _record(inputs, "inputs")
+    slopes = _record(slopes, "slopes")
+    if inputs.size != slopes.size:
+        raise ValueError(f"{inputs.size} inputs against {slopes.size} slopes")
+    samples = sampled_v(inputs, slopes, parameters)
+    decisions, residue = successive_approximation(after_margin_v(samples, parameters), samples, parameters, None)
+    return rebuilt_code(decisions[1:], residue / top_plate_lsb_v(parameters))
+
+
+def top_plate_lsb_v(parameters):
+    return parameters.reference_v * weights_units(parameters)[0] / total_units(parameters)
+
+
+def rebuilt_code(upper_decisions, residue_lsb):
+    """Unquantized code from decisions 9 to 1 (bit k + 1 in row k of upper_decisions) and the residue at
+    the last comparison in LSB. An ideal converter gives its input in LSB plus 511.5, so that each code
+    is the nearest whole number."""
+    upper = np.asarray(upper_decisions)
+    residue = np.asarray(residue_lsb, dtype=float)
+    if upper.ndim != 2 or upper.shape[0] != BITS - 1 or upper.shape[1] != residue.size:
+        raise ValueError(f"nine rows of decisions for {residue.size} residues wanted, got shape {upper.shape}")
+    if not np.all((upper == 0) | (upper == 1)):
+        raise ValueError("decisions must be 0 or 1")
+    return (upper * (2 ** np.arange(1, BITS))[:, None]).sum(axis=0) + residue + 0.5
 
 
 def _record(values, name):
@@ -176,6 +206,7 @@ def dac_step_v(decisions, capacitor, parameters):
 
 
 def successive_approximation(held, samples, parameters, rng):
+    """Decisions 0 to 9 of each sample, and the differential voltage that decision 0 sees."""
     decisions = np.zeros((BITS, held.size), dtype=np.int64)
     settled = held
     residue = np.zeros_like(held)
@@ -186,7 +217,7 @@ def successive_approximation(held, samples, parameters, rng):
             step = dac_step_v(decisions[decision], decision - 1, parameters)
             settled = settled + step
             residue = settling_residue_v(step, parameters)
-    return decisions
+    return decisions, seen
 
 
 # settling residue

@@ -2,8 +2,14 @@
 
 import numpy as np
 
+from model.metrics import crossings
+
 BITS = 10
 UNITS = 2 ** np.arange(BITS - 1)  # capacitor k holds 2**k units, one LSB each in the differential DAC
+
+# columns of a step record: time, the two top plates, then the controls of capacitors 8 to 0
+TIME, TOPP, TOPN = range(3)
+SETTLE_GUARD_S = 2e-9
 
 
 def normalised_weights(steps):
@@ -46,3 +52,27 @@ def unit_sigma(weights, sides=1):
     relative = (weights - UNITS) / UNITS
     spread = 1 / UNITS - 1 / UNITS.sum()
     return float(np.sqrt(sides * np.mean(relative ** 2 / spread)))
+
+
+def steps(record, level, signs=(1, -1)):
+    """Top-plate step of each capacitor on each side, from 2 ns before its control's rising edge to 2 ns
+    before the control falls again, or before the next control rises, or before the record ends."""
+    time = record[:, TIME]
+    rises = []
+    for column, capacitor in enumerate(range(BITS - 2, -1, -1)):
+        wave = record[:, 3 + column]
+        up = crossings(time, wave, level, rising=True)
+        down = crossings(time, wave, level, rising=False)
+        if up.size != 1 or down.size > 1 or (down.size and down[0] < up[0]):
+            raise ValueError(f"capacitor {capacitor} stepped {up.size} times up and {down.size} down, once up wanted")
+        rises.append((up[0], down[0] if down.size else None))
+    by_side = np.zeros((2, BITS - 1))
+    for column, capacitor in enumerate(range(BITS - 2, -1, -1)):
+        rise, fall = rises[column]
+        later = [other for other, _ in rises if other > rise]
+        end = fall if fall is not None else min(later, default=time[-1])
+        before, after = rise - SETTLE_GUARD_S, end - SETTLE_GUARD_S
+        for side, sign in zip((TOPP, TOPN), signs):
+            levels = np.interp([before, after], time, record[:, side])
+            by_side[side - TOPP, capacitor] = sign * (levels[1] - levels[0])
+    return by_side

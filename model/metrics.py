@@ -12,6 +12,14 @@ def _record(values, least=2):
     return record
 
 
+def crossings(time, wave, level, rising):
+    """Times at which a sampled wave crosses level, rising or falling, by linear interpolation."""
+    above = wave > level
+    edges = np.flatnonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])
+    fraction = (level - wave[edges]) / (wave[edges + 1] - wave[edges])
+    return time[edges] + fraction * (time[edges + 1] - time[edges])
+
+
 def power_spectrum(samples):
     """One-sided power of each FFT bin of a coherent record, with DC removed; no window."""
     record = _record(samples, least=8)
@@ -53,6 +61,18 @@ def thd_dbc(samples, tone_bin, harmonics=5):
     return 10 * np.log10(max(distortion, tone * 1e-30) / tone)
 
 
+def harmonic_dbc(samples, tone_bin, order):
+    """Power of one harmonic, folded into the first Nyquist zone, against the tone."""
+    power = power_spectrum(samples)
+    tone = _tone_power(power, tone_bin)
+    bins = harmonic_bins(tone_bin, len(samples), order)
+    folded = (order * tone_bin) % len(samples)
+    folded = min(folded, len(samples) - folded)
+    if order < 2 or folded not in bins:
+        raise ValueError(f"harmonic {order} of bin {tone_bin} falls on DC or on the tone in {len(samples)} points")
+    return 10 * np.log10(max(power[folded], tone * 1e-30) / tone)
+
+
 def sndr_db(samples, tone_bin):
     power = power_spectrum(samples)
     tone = _tone_power(power, tone_bin)
@@ -81,6 +101,32 @@ def ramp_error_lsb(inputs, codes):
         raise ValueError("the inputs do not span a range")
     gain, offset = np.polyfit(x, y, 1)
     return float(np.max(np.abs(y - (gain * x + offset))))
+
+
+def fitted_difference_rms(reference, values):
+    """Rms of values less the best-fit gain and offset of reference."""
+    x = _record(reference, least=3)
+    y = _record(values, least=3)
+    if x.size != y.size:
+        raise ValueError(f"{x.size} reference values against {y.size} values")
+    if np.ptp(x) == 0:
+        raise ValueError("the reference does not span a range")
+    gain, offset = np.polyfit(x, y, 1)
+    return float(np.sqrt(np.mean((y - gain * x - offset) ** 2)))
+
+
+def sine_fit_rms(instants, values, frequency):
+    """Rms residual of a three-parameter sine fit (in-phase, quadrature, offset) at a known frequency."""
+    t = _record(instants, least=4)
+    y = _record(values, least=4)
+    if t.size != y.size:
+        raise ValueError(f"{t.size} instants against {y.size} values")
+    if not frequency > 0:
+        raise ValueError(f"the frequency must be positive, got {frequency}")
+    phase = 2 * np.pi * frequency * t
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(t)])
+    coefficients, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    return float(np.sqrt(np.mean((y - basis @ coefficients) ** 2)))
 
 
 def ideal_codes(inputs, full_scale, bits=10):

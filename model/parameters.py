@@ -8,9 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.comparator_offset_post import trip_point
-from benches.dac_mismatch_post import steps
 from model import converter, dac, runs
+from model.comparator import trip_point
 from model.metrics import read_columns
 
 BENCHES = runs.ROOT / "benches"
@@ -64,7 +63,7 @@ class Corner:
     def lsb_v(self):
         return 2 * self.vref / 2 ** converter.BITS
 
-    def run(self, bench, name, header=None, drop=(), kit=False, outputs=(), **params):
+    def run(self, bench, name, header=None, drop=(), kit=False, **params):
         """One deck of benches/ in the run folder, on the sign-off's header and netlist."""
         body = (BENCHES / f"{bench}.sp").read_text()
         for line in drop:
@@ -73,7 +72,8 @@ class Corner:
             body = body.replace(line + "\n", "")
         body = runs.with_params(body, **params)
         includes = [header or self.header, self.netlist] + ([runs.kit_cells()] if kit else [])
-        return runs.simulate_once(self.folder, body, name, includes, outputs)
+        deck = runs.write_deck(self.folder, f"{name}.sp", body, includes)
+        return runs.simulate(self.folder, deck, f"{name}.log")
 
     def record(self, name, columns):
         try:
@@ -86,9 +86,9 @@ class Corner:
 
 def array_steps(corner, loads, header=None, name="array_weights"):
     """Each side's top-plate steps in V for a vref step of each bottom plate, and the unit capacitance."""
-    text = corner.run("array_weights", name, header=header, outputs=["array_weights.txt"], loads=loads)
+    text = corner.run("array_weights", name, header=header, loads=loads)
     try:
-        by_side = steps(corner.record("array_weights.txt", 12), corner.vref / 2, signs=(1, 1))
+        by_side = dac.steps(corner.record("array_weights.txt", 12), corner.vref / 2, signs=(1, 1))
     except ValueError as error:
         raise runs.RunError(f"array_weights: {error}") from None
     return by_side, runs.measured(text, "unit_cap_f")
@@ -130,7 +130,7 @@ def array_mismatch(corner, seeds):
 
 def held_samples(corner):
     """Sampling instants and held differential top-plate voltages of the sampler run."""
-    corner.run("sampler", "sampler", outputs=["sampler.txt"], samples=SAMPLER_SAMPLES, cycles=SAMPLER_CYCLES)
+    corner.run("sampler", "sampler", samples=SAMPLER_SAMPLES, cycles=SAMPLER_CYCLES)
     record = corner.record("sampler.txt", 2)
     if len(record) != SAMPLER_SAMPLES:
         raise runs.RunError(f"sampler.txt holds {len(record)} samples, {SAMPLER_SAMPLES} wanted")
@@ -158,7 +158,7 @@ def sampling(instants, held, charge_gain, vref):
 
 def comparator_offset(corner, header=None, name="comparator_offset"):
     corner.run("comparator_offset", name, header=header, kit=True, drop=[".include sg13g2_stdcell.spice"],
-               outputs=["offset.txt"], **OFFSET_SEARCH)
+               **OFFSET_SEARCH)
     try:
         trip, _ = trip_point(corner.record("offset.txt", 5), corner.vdd)
     except ValueError as error:

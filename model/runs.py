@@ -1,16 +1,12 @@
 """ngspice runs of the project's decks inside a command bench, on the sign-off's header and netlist."""
 
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SHARED = ROOT / "build" / "block_runs"
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # the kit's corner sections and their mismatch twins
@@ -57,38 +53,6 @@ def write_deck(folder, name, body, includes):
     path = Path(folder) / name
     path.write_text("\n".join(lines) + "\n")
     return path
-
-
-def simulate_once(folder, body, name, includes, outputs=()):
-    """Writes and runs a deck like write_deck and simulate, unless the same deck on the same included
-    files has already run in this build tree, whose log and outputs are then copied in.
-
-    The ramp and the model bench need the same block runs at each corner, and a lock on each run
-    lets whichever asks first make it while the other waits.
-    """
-    folder = Path(folder)
-    deck = write_deck(folder, f"{name}.sp", body, includes)
-    digest = hashlib.sha256(body.replace("$ROOT", str(ROOT)).encode())
-    for path in includes:
-        # comment lines name the bench that the sign-off wrote the file for, and change no result
-        lines = Path(path).read_text(errors="replace").splitlines()
-        digest.update("\n".join(line for line in lines if not line.lstrip().startswith("*")).encode())
-    entry = SHARED / digest.hexdigest()
-    SHARED.mkdir(parents=True, exist_ok=True)
-    log = f"{name}.log"
-    with open(SHARED / f"{entry.name}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (entry / "done").is_file():
-            for file_name in (log, *outputs):
-                shutil.copy(entry / file_name, folder / file_name)
-            print(f"{folder / deck.name}: taken from the identical run in {entry}")
-            return (folder / log).read_text(errors="replace")
-        text = simulate(folder, deck, log)
-        entry.mkdir(exist_ok=True)
-        for file_name in (log, *outputs):
-            shutil.copy(folder / file_name, entry / file_name)
-        (entry / "done").touch()
-    return text
 
 
 def mismatch_header(header, folder, seed):

@@ -13,12 +13,6 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" 
 KIT_UNIT_SIGMA = 0.01 / np.sqrt(1.6 * 1.6)  # cap_cmim: 1 % over the square root of the area in um2
 
 
-@pytest.fixture(autouse=True)
-def own_shared_runs(tmp_path, monkeypatch):
-    # every test makes its own block runs, never one left in the build tree
-    monkeypatch.setattr(runs, "SHARED", tmp_path / "shared_runs")
-
-
 def typical_corner(folder):
     """A run folder with the header and netlist that the sign-off writes at typical, from the schematics."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -160,13 +154,13 @@ def test_settling_inverts_a_single_pole():
     assert window == pytest.approx(38.46e-9 / 2 - delay, rel=1e-9)
 
 
-def test_an_identical_run_is_made_once(tmp_path):
+def test_each_corner_makes_its_own_run(tmp_path):
     corner = typical_corner(tmp_path / "first")
     other = typical_corner(tmp_path / "second")
     first, _ = parameters.array_steps(corner, loads=0)
     second, _ = parameters.array_steps(other, loads=0)
     assert np.array_equal(first, second)
-    assert len(list(runs.SHARED.glob("*/done"))) == 1
+    for folder in (corner.folder, other.folder):
+        assert "Circuit: * array_weights" in (folder / "array_weights.log").read_text()
     third, _ = parameters.array_steps(other, loads=0, header=runs.mismatch_header(other.header, other.folder, 2))
     assert not np.array_equal(first, third)
-    assert len(list(runs.SHARED.glob("*/done"))) == 2

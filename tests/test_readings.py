@@ -1,10 +1,9 @@
-"""Post scripts of the mismatch benches on synthetic records with known answers."""
+"""Comparator trip point and capacitor steps on synthetic records with known answers."""
 
 import numpy as np
 import pytest
 
-from benches import comparator_offset_post, dac_mismatch_post
-from model import dac
+from model import comparator, dac
 
 VDD = 1.2
 PERIOD = 38.46e-9
@@ -24,14 +23,14 @@ def comparator_record(trip, strobes=32, start=-4e-3, step=0.25e-3):
 
 @pytest.mark.parametrize("trip", [-1.3e-3, 0.6e-3])
 def test_trip_point_of_a_known_offset(trip):
-    found, flips = comparator_offset_post.trip_point(comparator_record(trip), VDD)
+    found, flips = comparator.trip_point(comparator_record(trip), VDD)
     assert found == pytest.approx(trip, abs=0.13e-3)
     assert flips == 1
 
 
 def test_trip_point_outside_the_ramp_fails():
     with pytest.raises(ValueError, match="outside its span"):
-        comparator_offset_post.trip_point(comparator_record(10e-3), VDD)
+        comparator.trip_point(comparator_record(10e-3), VDD)
 
 
 def dac_record(p_steps, n_steps):
@@ -52,7 +51,7 @@ def test_steps_of_a_known_array():
     p_steps = dac.UNITS * 0.5 / 512
     n_steps = dac.UNITS * 0.5 / 520
     n_steps[3] *= 1.02
-    by_side = dac_mismatch_post.steps(dac_record(p_steps, n_steps), VDD / 2)
+    by_side = dac.steps(dac_record(p_steps, n_steps), VDD / 2)
     assert by_side[0] == pytest.approx(p_steps, rel=1e-6)
     assert by_side[1] == pytest.approx(n_steps, rel=1e-6)
     weights = dac.normalised_weights(by_side[1])
@@ -63,4 +62,4 @@ def test_a_missing_step_fails():
     record = dac_record(dac.UNITS * 1e-3, dac.UNITS * 1e-3)
     record[:, 3 + 4] = 0.0
     with pytest.raises(ValueError, match="capacitor 4"):
-        dac_mismatch_post.steps(record, VDD / 2)
+        dac.steps(record, VDD / 2)
