@@ -37,7 +37,7 @@ tables:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/delay.py
 
-ramp: rtl
+ramp: rtl layout
 	signoff sim $(CONFIG) ramp --corner typical
 
 # datasheet plots and results table from the last sign-off run of $(CONFIG); RUN names that run

@@ -1,4 +1,4 @@
-* ramp: whole converter on a slow differential ramp over the whole full scale, from reset
+* ramp: whole converter from reset on a slow differential ramp over the whole full scale, or on a tone
 .include $ROOT/spice/sar_core.sp
 .include $ROOT/benches/bench_env.sp
 
@@ -7,6 +7,16 @@
 .param period=38.46n
 .param first_sample={192.3n+500n}
 .param last_sample={192.3n+3000n}
+.param stop=3.62u
+
+* A tone near Nyquist takes the ramp's place when ramp=0 and tone_fraction is set: tone_cycles in
+* tone_samples conversions from the second sample, half a sample step off the zero crossings.
+.param ramp=1
+.param tone_fraction=0
+.param tone_cycles=7
+.param tone_samples=16
+.param tone_frequency={tone_cycles/(tone_samples*13*period)}
+.param tone_phase={360*(0.5/tone_samples - tone_frequency*first_sample)}
 
 * board supplies and references
 xavdd avdd board_rail level={vdd}
@@ -20,9 +30,11 @@ xclk clk clk_source logic_drive
 vrst rst_source 0 pwl(0 0 40n 0 40.3n {vdd})
 xrst rst_n rst_source logic_drive
 
-* differential ramp, from -vref at the second sample to +vref at the seventh
-vinp_source inp_source 0 pwl(0 {vcm-vref/2} {first_sample} {vcm-vref/2} {last_sample} {vcm+vref/2} 5u {vcm+vref/2})
-vinn_source inn_source 0 pwl(0 {vcm+vref/2} {first_sample} {vcm+vref/2} {last_sample} {vcm-vref/2} 5u {vcm-vref/2})
+* differential ramp, from -vref at the second sample to +vref at the seventh, plus the tone
+vinp_ramp inp_ramp 0 pwl(0 {vcm-ramp*vref/2} {first_sample} {vcm-ramp*vref/2} {last_sample} {vcm+ramp*vref/2} 5u {vcm+ramp*vref/2})
+vinn_ramp inn_ramp 0 pwl(0 {vcm+ramp*vref/2} {first_sample} {vcm+ramp*vref/2} {last_sample} {vcm-ramp*vref/2} 5u {vcm-ramp*vref/2})
+vinp_source inp_source inp_ramp sin(0 {tone_fraction*vref/2} {tone_frequency} 0 0 {tone_phase})
+vinn_source inn_source inn_ramp sin(0 {-tone_fraction*vref/2} {tone_frequency} 0 0 {tone_phase})
 xinp vinp inp_source analog_drive
 xinn vinn inn_source analog_drive
 
@@ -70,13 +82,15 @@ xblo1 lo1 lo1_q dvdd 0 sg13g2_buf_1
 xblo0 lo0 lo0_q dvdd 0 sg13g2_buf_1
 
 .option method=gear reltol=1e-4 abstol=1e-9 gmin=1e-10 itl4=100 rshunt=1e10 klu
+.tran 1n {stop}
 .control
 set num_threads=1
-save inp_source inn_source dvalid track dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-tran 1n 3.62u
-linearize inp_source inn_source track dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+save inp_source inn_source dvalid track dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 cmp_clk xcore.topp xcore.topn
+run
+linearize inp_source inn_source track dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 cmp_clk xcore.topp xcore.topn
 set wr_singlescale
 wrdata ramp.txt inp_source inn_source track dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+wrdata plates.txt cmp_clk xcore.topp xcore.topn
 rusage totalcputime
 .endc
 .end

@@ -5,7 +5,8 @@ noughtdriftsar is a fully differential 10-bit successive-approximation ADC on IH
 sg13_lv devices only. It converts at 2 MS/s from a 26 MHz clock, 13 cycles a conversion, and was
 designed for the phase-current channels of a motor-drive chip. It runs from one 1.2 V supply (1.08 to
 1.32 V, on separate analog and logic pins) over -40 to 125 C. The SoC supplies a 1.0 V reference and a
-0.5 V common mode, so the full scale is 2.0 Vpp differential and one LSB is 1.953 mV.
+0.5 V common mode, so the full scale is 2.0 Vpp differential. One LSB of the DAC is 1.953 mV, and one
+code at the input is about 2.02 mV (see Transfer).
 
 The input is sampled onto the top plates of two binary cap_cmim arrays (511 units and a dummy a side,
 2.1 pF) through bootstrapped switches. The arrays use merged-capacitor switching. Every bottom plate
@@ -138,6 +139,26 @@ cmp_clk stays low once the clock has been low. A strobe already high when rst_n 
 high phase. The release starts state 12, so the first conversion has its full track. Its code is
 discarded because the vcm boosts may have drooped during a long reset, and dvalid first rises at the
 end of the second conversion.
+
+Transfer
+--------
+
+Capacitor 5 holds no input charge, so the input reaches the top plates scaled by (C_t - 32)/C_t while
+every DAC step is scaled by 1/C_t, where C_t is the 512 units of a side plus its top-plate parasitic.
+±1.0 V therefore spans about 960 codes with an ideal array (32 to 992), and a little more with the
+parasitic, which shrinks the DAC steps more than the input. The codes left beyond ±1.0 V are the
+over-range that the comparator's untrimmed offset and the parasitic use. A full-scale tone is about
+0.3 to 0.6 dB below one that spans all 1024 codes, and the model's SNDR and SFDR carry that loss.
+
+The ramp bench gives the transfer at each corner:
+
+.. include:: transfer.rst
+
+Two LSBs appear in this datasheet. The DAC's LSB is 1.953 mV (2.0 V over 1024), and it is the unit of
+comparator_noise, the comparator offset, the hold droop, the capacitor weights and the dac_mismatch
+rows. Code errors (converts, model_agreement, the tone's code differences, DNL and INL) are in output
+codes, one code being the input LSB of the table above. The tone's unquantized codes are on the same
+scale, with the residue at the last strobe counted in steps of capacitor 0.
 
 Operating conditions
 --------------------

@@ -71,3 +71,39 @@ def test_report_prints_each_conversion_and_stops_on_a_wrong_count(capsys):
     assert len(lines) == 2 and lines[1].endswith("code 1000")
     with pytest.raises(SystemExit, match="ramp: 2 conversions were marked by dvalid, 3 expected"):
         conversions.report(pairs, 3, "ramp")
+
+
+def plates(samples, held, residue, strobes=10):
+    """Plate record: 0.5 ns steps, strobes every clock from half a clock after each sample; the plates
+    sit at held until the first strobe, at residue before the last, and are kicked by 50 mV at each strobe."""
+    clock = 38.46e-9
+    time = np.arange(0, samples[-1] + 500e-9, 0.1e-9)
+    table = np.zeros((time.size, 4))
+    table[:, conversions.TIME] = time
+    difference = np.zeros_like(time)
+    for at, first, last in zip(samples, held, residue):
+        difference[time > at] = first
+        for index in range(strobes):
+            edge = at + clock / 2 + index * clock
+            table[(time >= edge) & (time < edge + clock / 2), conversions.CLOCK] = VDD
+            if index == strobes - 1:
+                difference[(time > edge - 10e-9) & (time < edge)] = last
+            difference[(time >= edge) & (time < edge + 3e-9)] += 0.05
+    table[:, conversions.TOPP] = 0.5 + difference / 2
+    table[:, conversions.TOPN] = 0.5 - difference / 2
+    return table
+
+
+def test_plates_read_before_the_first_and_the_last_strobe():
+    samples = [100e-9, 600e-9]
+    held, residue = conversions.plate_readings(plates(samples, [0.3, -0.7], [1e-3, -2e-3]), samples, VDD)
+    assert held == pytest.approx([0.3, -0.7], abs=1e-9)
+    assert residue == pytest.approx([1e-3, -2e-3], abs=1e-9)
+
+
+def test_plates_with_a_strobe_missing_fail():
+    samples = [100e-9, 600e-9]
+    with pytest.raises(ValueError, match="9 strobes"):
+        conversions.plate_readings(plates(samples, [0.3, -0.7], [0.0, 0.0], strobes=9), samples, VDD)
+    with pytest.raises(ValueError, match="not in order"):
+        conversions.plate_readings(plates(samples, [0.3, -0.7], [0.0, 0.0]), samples[::-1], VDD)

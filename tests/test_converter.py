@@ -245,3 +245,34 @@ def test_comparator_noise_by_its_rms():
     noise = 20 * TOP_PLATE_LSB
     codes = codes_of(np.full(20000, 20 * LSB), with_(comparator_noise_v=noise), rng=np.random.default_rng(2))
     assert np.mean(codes >= 512) == pytest.approx(0.8413, abs=0.01)
+
+
+def test_unquantized_code_of_the_ideal_converter_is_the_input_in_top_plate_lsb():
+    inputs = np.linspace(-0.95, 0.95, 41) + 0.3 * LSB
+    unquantized = converter.unquantized_code(inputs, np.zeros_like(inputs), IDEAL)
+    # the margin capacitor takes 32 of 512 units from the held input
+    assert unquantized == pytest.approx(inputs * 480 / 512 / TOP_PLATE_LSB + 511.5, abs=1e-9)
+    assert np.array_equal(np.round(unquantized).astype(int), codes_of(inputs))
+
+
+def test_unquantized_code_follows_the_third_order():
+    inputs = np.array([-0.8, 0.4, 0.8])
+    bent = with_(third_order_per_v2=2e-3)
+    difference = (converter.unquantized_code(inputs, np.zeros(3), bent)
+                  - converter.unquantized_code(inputs, np.zeros(3), IDEAL))
+    assert difference == pytest.approx(2e-3 * inputs ** 3 * 480 / 512 / TOP_PLATE_LSB, rel=1e-9)
+
+
+def test_rebuilt_code_by_hand():
+    upper = np.zeros((9, 2), dtype=int)
+    upper[8, 0] = 1  # decision 9 alone: 512
+    upper[0, 1] = 1  # decision 1 alone: 2
+    assert converter.rebuilt_code(upper, [0.25, -0.75]) == pytest.approx([512.75, 1.75])
+
+
+@pytest.mark.parametrize("upper, residue", [(np.zeros((8, 1)), [0.0]), (np.zeros((9, 2)), [0.0]),
+                                            (np.full((9, 1), 2), [0.0])])
+def test_garbled_decisions_fail(upper, residue):
+    with pytest.raises(ValueError):
+        converter.rebuilt_code(upper, residue)
+

@@ -99,3 +99,48 @@ def test_read_columns_rejects_garbled_and_missing(tmp_path):
         metrics.read_columns(short, 2)
     with pytest.raises(OSError):
         metrics.read_columns(tmp_path / "missing.txt", 2)
+
+
+@pytest.mark.parametrize("second, third", [(1e-3, 1e-4), (1e-4, 1e-3)])
+def test_each_harmonic_in_its_own_bin(second, third):
+    n = np.arange(16)
+    phase = 2 * np.pi * 7 * n / 16 + 0.2
+    record = np.sin(phase) + second * np.sin(2 * phase) + third * np.sin(3 * phase)
+    assert metrics.harmonic_dbc(record, 7, 2) == pytest.approx(20 * np.log10(second), abs=1e-6)
+    assert metrics.harmonic_dbc(record, 7, 3) == pytest.approx(20 * np.log10(third), abs=1e-6)
+
+
+def test_harmonic_on_the_tone_fails():
+    with pytest.raises(ValueError):
+        metrics.harmonic_dbc(tone(length=16, bin_=4), 4, 4)
+
+
+def test_fitted_difference_takes_out_gain_and_offset():
+    reference = np.linspace(-1, 1, 50)
+    wiggle = 0.01 * np.cos(3 * np.pi * reference)
+    assert metrics.fitted_difference_rms(reference, 2 * reference + 5) == pytest.approx(0, abs=1e-12)
+    values = 2 * reference + 5 + wiggle
+    gain, offset = np.polyfit(reference, values, 1)
+    expected = np.sqrt(np.mean((values - gain * reference - offset) ** 2))
+    assert metrics.fitted_difference_rms(reference, values) == pytest.approx(expected, rel=1e-9)
+    assert expected > 0.005
+
+
+def test_sine_fit_leaves_the_harmonic():
+    instants = (np.arange(16) * 13 + 5) * 38.46e-9
+    frequency = 7 / (16 * 13 * 38.46e-9)
+    phase = 2 * np.pi * frequency * instants
+    values = 300 * np.sin(phase + 0.4) + 512 + 0.8 * np.sin(3 * phase)
+    assert metrics.sine_fit_rms(instants, values, frequency) == pytest.approx(0.8 / np.sqrt(2), rel=1e-6)
+    assert metrics.sine_fit_rms(instants, values, 2 * frequency) > 100
+
+
+@pytest.mark.parametrize("function, arguments", [
+    (metrics.fitted_difference_rms, ([1.0, 2.0, 3.0], [1.0, 2.0])),
+    (metrics.fitted_difference_rms, ([1.0, 1.0, 1.0], [1.0, 2.0, 3.0])),
+    (metrics.sine_fit_rms, ([0.0, 1.0, 2.0, np.nan], [1.0, 2.0, 3.0, 4.0], 1.0)),
+    (metrics.sine_fit_rms, ([0.0, 1.0, 2.0, 3.0], [1.0, 2.0, 3.0, 4.0], 0.0)),
+])
+def test_garbled_fits_fail(function, arguments):
+    with pytest.raises(ValueError):
+        function(*arguments)
