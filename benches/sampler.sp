@@ -1,14 +1,15 @@
-* sampler: both sampling switches on the array, 64 held samples of a full-scale tone
+* sampler: both sampling switches on the array, held samples of a full-scale tone at the converter's own rate
 .include $ROOT/benches/bench_env.sp
+.include sg13g2_stdcell.spice
 
-* One sample a period: the two-clock track and the hold up to the first comparison, half a clock
-* after the sampling edge. The first sample only warms the boost capacitors up.
-.param samples=64
+* One sample a conversion of 13 clocks, track high for the first two. The held value is read at the
+* first comparison, half a clock after the sampling edge. The first sample only warms up the switch.
+.param samples=16
 .param cycles=7
 .param clock=38.46n
+.param period={13*clock}
 .param start=40n
 .param track_high={2*clock}
-.param period=100n
 .param first_edge={start+track_high}
 .param tone={cycles/(samples*period)}
 .param stop={first_edge+samples*period+clock/2+4n}
@@ -25,15 +26,16 @@ xdvdd dvdd board_rail level={vdd}
 xdvss dvss board_rail level=0
 xdecap vrefp vcm avdd avss dvdd dvss decap
 
-* full-scale differential tone, coherent over the samples
+* full-scale differential tone, coherent over the kept samples
 vinp_source inp_source 0 sin({vcm} {vref/2} {tone})
 vinn_source inn_source 0 sin({vcm} {-vref/2} {tone})
 xinp vinp inp_source analog_drive
 xinn vinn inn_source analog_drive
 
-* track as the logic drives it, comparator held in reset
+* track through the kit's buffer, as the logic drives it; comparator held in reset
 vtrack track_source 0 pulse(0 {vdd} {start} 0.3n 0.3n {track_high-0.3n} {period})
-xtrack track track_source logic_drive
+xtrack track_logic track_source logic_drive
+xbtrack track track_logic dvdd dvss sg13g2_buf_1
 xwtrack track avss cparasitic c=25f
 
 xswitchp vinp topp bp5 track vcm avdd avss bootstrap_switch
@@ -44,7 +46,7 @@ xcomparator topp topn avss dec avdd avss comparator
 xwdec dec avss cparasitic c=6f
 
 * Drivers start with every pair moved, so that their vcm boosts are charged as in operation, and
-* return to vcm 10 ns in. From then on they hold vcm, pair 5 released while tracking.
+* return to vcm 10 ns in. From then on they hold vcm, and pair 5 is released while tracking.
 vinit_source init_source 0 pwl(0 {vdd} 10n {vdd} 10.3n 0)
 xinit init init_source logic_drive
 xwinit init avss cparasitic c=12f
@@ -58,12 +60,14 @@ xdriver2 init avss avss bp2 bn2 vrefp vcm avdd avss dac_driver weight=4
 xdriver1 init avss avss bp1 bn1 vrefp vcm avdd avss dac_driver weight=2
 xdriver0 init avss avss bp0 bn0 vrefp vcm avdd avss dac_driver weight=1
 
-.option method=gear reltol=1e-4
+* The top plates, the boost wells and the comparator's tail float in hold, and the operating point
+* fails gmin and source stepping even with .nodeset on them. A 1 Tohm shunt on every node gives them
+* a path, leaks under 1.3 pA, and moves no kept sample by more than 0.003 LSB at typical.
+.option method=gear reltol=1e-4 rshunt=1e12
 .tran 0.1n {stop} 0 1n
 .control
 set num_threads=1
 save topp topn first_read period_time sample_count
-* the samples after the first, and the first comparison of the last
 run
 let first_read = v(first_read)[0]
 let period = v(period_time)[0]
