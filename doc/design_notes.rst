@@ -175,6 +175,92 @@ Third harmonic and droop at fast_hot, both from the midpoint
    -70.8 dBc and 0.066 LSB with 18 fF, and -70.1 dBc and 0.045 LSB with 25 fF charged through
    100 kohm. The kick is 18 fF, which meets both rows with little margin.
 
+Sampler at the converter's own rate
+   The sampler bench now takes one sample a conversion (500 ns, 7 cycles in 16 kept samples), with
+   track through the kit's buffer and pair 5 tied and released as in the converter. Its operating point
+   failed gmin and source stepping, even with .nodeset on the nodes that float in hold (top plates,
+   boost wells, comparator tail). With ``rshunt=1e12`` it converges by gmin stepping, and the kept
+   samples moved by at most 0.003 LSB at typical against the transient start. Each run takes 150 to
+   180 s of CPU. The bench reads:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - THD (dBc)
+        - HD3 (dBc)
+      * - typical
+        - -77.99
+        - -78.00
+      * - slow
+        - -76.70
+        - -79.53
+      * - slow_cold
+        - -56.86
+        - -57.31
+      * - fast
+        - -76.26
+        - -76.27
+      * - fast_hot
+        - -70.04
+        - -70.09
+
+   So sampler_thd is missed at slow_cold and met by 0.04 dB at fast_hot, and the -76 dBc margin is
+   missed at slow_cold and fast_hot. Scratch copies of the bench (plain ngspice on the sign-off's run
+   deck) took each suspect out in turn. We fit each held sample as a*x + b*x**3 + c*slope + d*slope*previous.
+   At every corner the slope times the previous sample explains nothing (d under 1e-4 of a, rms
+   change under 0.002 LSB), and the harmonic is a static third order (b).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Scratch variant
+        - typical
+        - slow_cold
+        - fast_hot
+      * - bench as committed
+        - -78.07
+        - -56.86
+        - -70.04
+      * - track from the ideal source through 100 ohm
+        - -78.39
+        - -56.93
+        -
+      * - drivers stepping through each conversion with ideal decisions
+        - -78.43
+        -
+        -
+      * - ideal bootstrap on the T and tie gates (vin + avdd, input-free turn-off)
+        - -95.63
+        - -57.62
+        - -88.00
+      * - no midpoint kick (XCMK removed)
+        -
+        - -56.86
+        - -78.65
+      * - XCMK from bot5 to the midpoint, 29 fF
+        - -78.18
+        -
+        - -71.92
+      * - no tie of capacitor 5, pair 5 at vcm
+        -
+        - -60.69
+        -
+      * - track four clocks long
+        -
+        - -61.76
+        -
+
+   The track buffer, the conversion between samples and a full-scale step are ruled out: 40 ns before
+   the sampling edge the top plate is within 0.5 mV of its steady lag behind the input at slow_cold,
+   and the tie of capacitor 5 within 0.4 mV. At typical the switch's own gate drive makes the third
+   harmonic, since an ideal gate removes it. At fast_hot it is the midpoint kick, as found on the old
+   bench. Making the midpoint follow plate 5 instead gave only 1.9 dB, and the switch is unchanged. At
+   slow_cold neither the gate, the kick nor the track edge is the cause. The turn-off instant moves by
+   58 ps over the input range there (40 ps at typical), which is too little to make -57 dBc. Read
+   40 ns later, after plate 5 has settled, the held samples give -55.65 dBc, so the slow release of
+   pair 5 is not the cause either. The cause at slow_cold is not found yet, and the row is open there.
+
 Driver
 ------
 
