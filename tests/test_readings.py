@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from benches import dac_mismatch_post
 from model import comparator, dac
 
 VDD = 1.2
@@ -63,3 +64,46 @@ def test_a_missing_step_fails():
     record[:, 3 + 4] = 0.0
     with pytest.raises(ValueError, match="capacitor 4"):
         dac.steps(record, VDD / 2)
+
+
+# unit sigma and code error of the dac_mismatch bench
+
+WIRING = np.array([0.0, 0.0, 0.0, -0.03, 0.0, 0.0, 0.0, 0.0, 0.05])  # LSB, shared by every seed
+
+
+def seed_records(rng, sigma, scale=0.5 / 530):
+    """Records of one seed and of the same array without mismatch, each unit drawn with sigma."""
+    nominal = (dac.UNITS + WIRING) * scale
+    sides = [nominal * (1 + rng.normal(0, sigma, dac.BITS - 1) / np.sqrt(dac.UNITS)) for _ in range(2)]
+    return dac_record(*sides), dac_record(nominal, nominal)
+
+
+def test_unit_sigma_of_known_seeds():
+    rng = np.random.default_rng(7)
+    fitted = [dac_mismatch_post.figures(*seed_records(rng, 0.006), VDD)["unit_sigma_pct"] for _ in range(400)]
+    assert np.mean(fitted) == pytest.approx(0.6, rel=0.05)
+
+
+def test_wiring_errors_reach_the_code_error_but_not_the_unit_sigma():
+    nominal = (dac.UNITS + WIRING) * 0.5 / 530
+    result = dac_mismatch_post.figures(dac_record(nominal, nominal), dac_record(nominal, nominal), VDD)
+    assert result["unit_sigma_pct"] == pytest.approx(0.0, abs=1e-6)
+    expected = dac.sine_rms_error_lsb(dac.normalised_weights(nominal))
+    assert expected > 0.01
+    assert result["rms_error_lsb"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_a_garbled_nominal_record_fails(tmp_path, monkeypatch, capsys):
+    record, nominal = seed_records(np.random.default_rng(3), 0.006)
+    np.savetxt(tmp_path / "dac_mismatch.txt", record)
+    np.savetxt(tmp_path / "dac_nominal.txt", nominal[:, :7])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(SystemExit, match="dac_nominal.txt"):
+        dac_mismatch_post.main()
+    (tmp_path / "dac_nominal.txt").unlink()
+    with pytest.raises(SystemExit, match="dac_nominal.txt"):
+        dac_mismatch_post.main()
+    np.savetxt(tmp_path / "dac_nominal.txt", nominal)
+    dac_mismatch_post.main()
+    assert "unit_sigma_pct = " in capsys.readouterr().out
