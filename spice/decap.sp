@@ -14,7 +14,11 @@ XMCM avss vcm_cap avss avss sg13_lv_nmos w=1400u l=2u ng=140 ad=266p as=266p pd=
 XRAVDD avdd avdd_cap avss rsil w=20u l=18.9u $ 7.1 ohm, sqrt(1 nH / 20 pF)
 XMAVDD avss avdd_cap avss avss sg13_lv_nmos w=820u l=2u ng=82 ad=155.8p as=155.8p pd=851.16u ps=851.16u $ 20 pF at 1.08 V, slow_cold
 
-* dvdd, 50 pF
-XRDVDD dvdd dvdd_cap dvss rsil w=20u l=11.5u $ 4.5 ohm, sqrt(1 nH / 50 pF)
-XMDVDD dvss dvdd_cap dvss dvss sg13_lv_nmos w=2060u l=2u ng=206 ad=391.4p as=391.4p pd=2138.28u ps=2138.28u $ 50 pF at 1.08 V, slow_cold
+* dvdd, 150 pF
+* Each clock edge draws a spike of about 4.3 mA at typical from the logic, faster than the bond wire can
+* follow, so the pin dips by about that current times the damping resistor just as the comparator strobes.
+* The resistor is therefore kept at 0.6 sqrt(L/C), and the capacitor is large enough to hold the damping
+* factor at about 0.3.
+XRDVDD dvdd dvdd_cap dvss rsil w=20u l=3u $ 1.5 ohm, pin dip about 7 mV at typical
+XMDVDD dvss dvdd_cap dvss dvss sg13_lv_nmos w=6180u l=2u ng=618 ad=1174.2p as=1174.2p pd=6414.84u ps=6414.84u $ 150 pF at 1.08 V, slow_cold, sqrt(1 nH / 150 pF) = 2.6 ohm
 .ends decap
