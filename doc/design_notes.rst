@@ -122,6 +122,20 @@ Unit sigma from one side of the array
    stretched on one side and shortened on the other. The differential weights cancel this to first
    order, and the fit now uses them with the variance of an average of two halves.
 
+Unit sigma holding the wiring's own errors
+   The differential fit still gave 0.85% over ten seeds, because it also took in the weight errors of
+   the extracted wiring, which every seed shares. The deck now runs the array a second time with the
+   kit's capacitor mismatch switched off (``alterparam cap_cmim mm_ok=0`` and ``reset``), and the fit
+   takes each side's weights less those of that second run. ngspice draws the same mismatch again
+   after the reset, so nothing else in the seed changes, apart from the comparator and drivers that
+   follow the array in the deck, which then take other draws and move the weights by less than
+   0.002 LSB. Ten seeds now give a mean of 0.485% (signoff sim dac_mismatch at typical with 10 samples),
+   just under the row's 0.50%. Two things hold it there. The capacitances that these ten seeds draw,
+   printed from an operating point of a scratch copy of the deck, fit to 0.522%, so the seeds happen to lie 16%
+   under the kit's 0.625%. And the extraction puts 8% of each bit's MIM capacitance beside it as fixed
+   top-to-bottom wiring coupling, so every measured error is 0.93 times that of the MIM alone. The rms
+   code error is still read from each seed's own weights (worst 0.089 LSB). The row is open.
+
 Sampling switch
 ---------------
 
@@ -307,6 +321,31 @@ Bottom plates pushed beyond the rails when track rises
    the stress at fast to 1.39 V and the forward bias to 0.14 V. A scratch run with the return half a
    clock before track gave 1.35 V and 0.15 V, and there the avdd pin itself overshoots to 1.325 V at
    fast. Both rows stay open (see the pending list).
+
+Pair 5 slow to close at slow_cold
+   At slow_cold the plates of pair 5 took 21.0 ns from the sampling edge to come within 15.6 mV of each
+   other, against 19 ns. The release RC keeps the short and vcm gates off for the first 4.4 ns. The
+   plates then close with a time constant of about 4.4 ns, because the boosted vcm gate reaches only
+   1.21 V there, about 0.7 V above vcm, and the short and the vcm switches are barely above threshold.
+   Scratch copies of the driver on the settle bench at slow_cold gave 18.0 ns with the release RC cut
+   to 60% (1.19 ns of release delay left at fast), 16.1 ns with the short twice as wide, and 15.8 ns
+   with the vcm switches 1.5 times as wide, their boost capacitor following its formula. The wider
+   vcm switches also bring the first step at slow_cold from 14.95 to 9.17 ns and the plates from 15.2
+   to 11.7 ns. At fast they leave the stress and the release delay as they were and raise the junction
+   forward bias by 1 mV (0.146 V).
+
+Held plates slow with bcs passives
+   At ss, 1.08 V and -40 C with bcs passives the first step took 20.04 ns and the plates 18.6 ns,
+   against 14.95 and 15.2 ns with the wcs passives of slow_cold. The boost capacitor is a cap_cmim and
+   10% smaller at bcs, while its load is mostly gate capacitance that does not follow the cap corner, so
+   every boosted gate sits 30 to 50 mV lower (1.145 V against 1.183 V on pair 0). With the vcm switches
+   near threshold, the plates that they hold recover more slowly from the kick of the first step. The N
+   plate of pair 5 is the last, and the top plates drift with it, which also drags the plates that step
+   later. The release RC and the boost RC both get shorter with bcs resistors, and the driver delay,
+   which holds the break-before-make time, moves by 0.03 ns, so none of them is the cause. A scratch run
+   with the boost capacitor 1.25 times larger gave 13.2 and 15.1 ns, but 1.38 V of Vgd on a vcm switch
+   at fast. With the vcm switches 1.5 times wider the same case gave 12.5 and 13.6 ns, and pair 5
+   released in 16.1 ns.
 
 Array
 -----
