@@ -126,15 +126,18 @@ Unit sigma holding the wiring's own errors
    The differential fit still gave 0.85% over ten seeds, because it also took in the weight errors of
    the extracted wiring, which every seed shares. The deck now runs the array a second time with the
    kit's capacitor mismatch switched off (``alterparam cap_cmim mm_ok=0`` and ``reset``), and the fit
-   takes each side's weights less those of that second run. ngspice draws the same mismatch again
-   after the reset, so nothing else in the seed changes, apart from the comparator and drivers that
-   follow the array in the deck, which then take other draws and move the weights by less than
-   0.002 LSB. Ten seeds now give a mean of 0.485% (signoff sim dac_mismatch at typical with 10 samples),
-   just under the row's 0.50%. Two things hold it there. The capacitances that these ten seeds draw,
-   printed from an operating point of a scratch copy of the deck, fit to 0.522%, so the seeds happen to lie 16%
-   under the kit's 0.625%. And the extraction puts 8% of each bit's MIM capacitance beside it as fixed
-   top-to-bottom wiring coupling, so every measured error is 0.93 times that of the MIM alone. The rms
-   code error is still read from each seed's own weights (worst 0.089 LSB). The row is open.
+   takes each side's weights less those of that second run. ngspice draws the same mismatch again after
+   the reset, so nothing else in the seed changes, apart from the comparator and drivers that follow the
+   array in the deck, which then take other draws and move the weights by less than 0.002 LSB. Ten seeds
+   now give a mean of 0.485% (signoff sim dac_mismatch at typical with 10 samples), just under the row's
+   0.50%. Two things hold it there. The capacitances that these ten seeds draw, printed from an
+   operating point of a scratch copy of the deck, fit to 0.522%, so the seeds happen to lie 16% under
+   the kit's 0.625%. And the extraction puts 8% of each bit's MIM capacitance beside it as fixed
+   top-to-bottom wiring coupling, so every measured error is 0.93 times that of the MIM alone. Referred
+   to the MIM alone, with that coupling read from the extracted netlist, the same ten records give
+   0.523%, each seed within 0.01 percentage point of the fit to its drawn capacitances. The bench still
+   reports the weights as the converter sees them. The rms code error is still read from each seed's own
+   weights (worst 0.089 LSB). The row is open.
 
 Sampling switch
 ---------------
