@@ -4,7 +4,7 @@
 * sizes that follow the bit weight
 .param wp={max(0.6e-6, weight*8e-6/256)}
 .param wn={max(0.3e-6, weight*3e-6/256)}
-.param wcm={max(0.3e-6, weight*4e-6/256)}
+.param wcm={max(0.45e-6, weight*6e-6/256)}
 .param wsh={max(0.15e-6, weight*4e-6/256)}
 .param wdrv={max(0.3e-6, weight*1.2e-6/256)}
 .param wxor={max(0.3e-6, weight*0.8e-6/256)}
@@ -62,8 +62,8 @@ XMNN outn dir_n rail_n avss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34e-6} as=
 
 * plate short and vcm switches
 XMSH outp vcm_on outn avss sg13_lv_nmos w={wsh} l=0.13u ng=1 ad={wsh*0.34e-6} as={wsh*0.34e-6} pd={2*(wsh+0.34e-6)} ps={2*(wsh+0.34e-6)} $ meets near vcm within 1 ns
-XMCMP outp gate vcm avss sg13_lv_nmos w={wcm} l=0.13u ng=1 ad={wcm*0.34e-6} as={wcm*0.34e-6} pd={2*(wcm+0.34e-6)} ps={2*(wcm+0.34e-6)} $ boosted, holds the plate common mode
-XMCMN outn gate vcm avss sg13_lv_nmos w={wcm} l=0.13u ng=1 ad={wcm*0.34e-6} as={wcm*0.34e-6} pd={2*(wcm+0.34e-6)} ps={2*(wcm+0.34e-6)} $ boosted, holds the plate common mode
+XMCMP outp gate vcm avss sg13_lv_nmos w={wcm} l=0.13u ng=1 ad={wcm*0.34e-6} as={wcm*0.34e-6} pd={2*(wcm+0.34e-6)} ps={2*(wcm+0.34e-6)} $ boosted, near threshold at slow_cold, so sized for the release of pair 5 within 19 ns there
+XMCMN outn gate vcm avss sg13_lv_nmos w={wcm} l=0.13u ng=1 ad={wcm*0.34e-6} as={wcm*0.34e-6} pd={2*(wcm+0.34e-6)} ps={2*(wcm+0.34e-6)} $ boosted, near threshold at slow_cold, so sized for the release of pair 5 within 19 ns there
 
 * vcm boost
 XCB top bottom cap_cmim w={sboost} l={sboost} $ gate about vcm + 0.85 avdd at fast, a little under 1.5 times the gate load
