@@ -276,7 +276,30 @@ Sampler at the converter's own rate
    slow_cold neither the gate, the kick nor the track edge is the cause. The turn-off instant moves by
    58 ps over the input range there (40 ps at typical), which is too little to make -57 dBc. Read
    40 ns later, after plate 5 has settled, the held samples give -55.65 dBc, so the slow release of
-   pair 5 is not the cause either. The cause at slow_cold is not found yet, and the row is open there.
+   pair 5 is not the cause either.
+
+   The cause at slow_cold turned out to be the drivers (see "Boost handed back to avdd at slow_cold"
+   under Driver). Scratch copies of the bench, which saved the top and bottom plates and the
+   comparator's tail, took the remaining suspects out:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Scratch variant at slow_cold
+        - THD (dBc)
+      * - comparator replaced by two 45 fF linear capacitors
+        - -56.94
+      * - comparator tail held at avss in reset (0.5 um NMOS on clkb)
+        - -56.87
+      * - vcm switches of every driver ideal (100 ohm while the gate is 0.3 V above vcm)
+        - -82.59
+
+   Read 2 ns after the sampling edge the held samples give -72.4 dBc, and the third order grows in
+   hold. The tail moves by 4.6 mV from the edge to the read, alike for every sample. The bottom
+   plates of pairs 2 to 4, though, are tens of millivolts off vcm at the sampling edge and return
+   during hold (pair 4 at 0.553 V on average, 32 mV/V and 53 mV/V^3 against the differential
+   input). Weighted by their capacitors, their return accounts for -3.6 of the -4.0 mV/V^3 that
+   the held value gains in hold.
 
 Driver
 ------
@@ -349,6 +372,90 @@ Held plates slow with bcs passives
    with the boost capacitor 1.25 times larger gave 13.2 and 15.1 ns, but 1.38 V of Vgd on a vcm switch
    at fast. With the vcm switches 1.5 times wider the same case gave 12.5 and 13.6 ns, and pair 5
    released in 16.1 ns.
+
+Boost handed back to avdd at slow_cold
+   The sampler read -56.86 dBc at slow_cold. Its small pairs were holding their plates at vcm with
+   the vcm switches barely on. The gate of pair 4 sat at 1.108 V, only 0.61 V above vcm, so
+   plates 3 and 4 were dragged by the wiring from plate 5 (22 and 25 fF), which follows the input
+   while capacitor 5 is tied and steps back to vcm on release. At the return the capacitor bottom
+   rises within a nanosecond, while the pass device only connects the gate to the capacitor top
+   2 to 3 ns later, because at slow_cold its pull-down to vcm has little overdrive. Until then
+   the gate sits near 0.75 V and the minimum-length charging PMOS conducts from the boosted top
+   back into avdd. In a scratch deck of the nine drivers on their plate loads, the top of pair 4
+   peaked at 1.52 V and settled at 1.236 V. The race was lost at every corner (the gate gave
+   1.45 V at typical and 1.66 V at fast).
+
+   In that deck a wider pull-down on the pass gate (10 um) gained only 25 mV, and a slower bottom
+   (XRB at 40 to 100 kohm) lost more. The charging PMOS is now 3 um long, which keeps the top's
+   charge. At 0.5 um it kept less than at 0.13 um, in line with the kit's halo implants. The boost capacitor is cut to 0.85 of the gate-load estimate, so
+   the gate at fast stays below its old level (1.60 V against 1.66 V for pair 4 in the scratch
+   deck), and it reaches 1.44 V at slow_cold. The well devices are at least 1.5 um (and 3 um),
+   because with the longer charging device the top outran the well at the boost edge. The gate
+   recharges within 20 ns of a move.
+
+   The settle bench (signoff sim at the five corners) then gave the figures below. The earlier ones
+   are from the sign-off run in CI on d870c9a, which had the same driver.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Before
+        - After
+      * - dac_settling, slow_cold
+        - 14.95 ns
+        - 5.16 ns
+      * - driver_plate_settling, slow_cold
+        - 15.24 ns
+        - 9.98 ns
+      * - driver_release_settling, slow_cold
+        - 21.04 ns
+        - 13.34 ns
+      * - driver_delay, worst (slow)
+        - 1.10 ns
+        - 1.10 ns
+      * - driver_release_delay, fast
+        - 1.80 ns
+        - 1.80 ns
+      * - driver_stress, fast
+        - 1.353 V
+        - 1.353 V
+      * - driver_junction, fast
+        - 0.145 V
+        - 0.168 V
+
+   The stress is still the output switch of pair 5. The junction row is worse by 23 mV at fast.
+   It is the source junction of pair 5's charging device 0.7 ns after pair 5 steps, where the
+   well dips below avdd as the top falls, and it stays open. At fast_hot it went from 0.153 to
+   0.146 V. The sampler (signoff sim at the five corners, earlier figures from the entry on the
+   sampler at the converter's own rate) now reads:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - THD before (dBc)
+        - THD after (dBc)
+      * - typical
+        - -77.99
+        - -79.00
+      * - slow
+        - -76.70
+        - -75.89
+      * - slow_cold
+        - -56.86
+        - -81.30
+      * - fast
+        - -76.26
+        - -75.74
+      * - fast_hot
+        - -70.04
+        - -70.02
+
+   So sampler_thd is met at every corner, by 0.02 dB at fast_hot, where the midpoint kick still sets
+   it. The change costs 0.8 dB at slow and 0.5 dB at fast, and the -76 dBc margin is
+   now missed at slow, fast and fast_hot. At slow the third harmonic is unchanged (-79.39 dBc) and
+   the loss is in the other harmonics, which is not analysed yet.
 
 Array
 -----

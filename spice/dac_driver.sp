@@ -10,8 +10,8 @@
 .param wxor={max(0.3e-6, weight*0.8e-6/256)}
 .param wpull={max(0.6e-6, 0.6e-6*(8e-15 + wsh*2.3e-9)/10e-15)}
 .param wbst={max(0.5e-6, weight*1.5e-6/256)}
-.param wwell={max(0.4e-6, weight*1e-6/256)}
-.param cboost={1.0*(6e-15 + 2*wcm*2.3e-9 + 2*wbst*1.5e-9)}
+.param wwell={max(1.5e-6, weight*1e-6/256)}
+.param cboost={0.85*(6e-15 + 2*wcm*2.3e-9 + 2*wbst*1.5e-9)}
 .param sboost={sqrt(cboost/1.5e-3)}
 .param rdir={min(25e3, 0.45e-9/((wp+wn)*2.3e-9))}
 
@@ -66,10 +66,13 @@ XMCMP outp gate vcm avss sg13_lv_nmos w={wcm} l=0.13u ng=1 ad={wcm*0.34e-6} as={
 XMCMN outn gate vcm avss sg13_lv_nmos w={wcm} l=0.13u ng=1 ad={wcm*0.34e-6} as={wcm*0.34e-6} pd={2*(wcm+0.34e-6)} ps={2*(wcm+0.34e-6)} $ boosted, near threshold at slow_cold, so sized for the release of pair 5 within 19 ns there
 
 * vcm boost
-XCB top bottom cap_cmim w={sboost} l={sboost} $ gate about vcm + 0.85 avdd at fast, a little under 1.5 times the gate load
-XMCHG top gate avdd well sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ recharges within one step
-XMW1 well top avdd well sg13_lv_pmos w={2*wwell} l=0.13u ng=1 ad={2*wwell*0.34e-6} as={2*wwell*0.34e-6} pd={2*(2*wwell+0.34e-6)} ps={2*(2*wwell+0.34e-6)} $ n-well to avdd while the top is low
-XMW2 well avdd top well sg13_lv_pmos w={wwell} l=0.13u ng=1 ad={wwell*0.34e-6} as={wwell*0.34e-6} pd={2*(wwell+0.34e-6)} ps={2*(wwell+0.34e-6)} $ n-well to the top while it is boosted
+XCB top bottom cap_cmim w={sboost} l={sboost} $ 0.85 of the gate load estimate, which with the long XMCHG keeps the gate at fast below its former level
+* The charging device conducts back from the top until the pass device has lifted the gate, and a
+* short one hands most of the boost back to avdd at slow_cold. A 3 um channel loses little and still
+* recharges the top within 20 ns, so the capacitor is cut to keep the gate at fast where it was.
+XMCHG top gate avdd well sg13_lv_pmos w=0.3u l=3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, keeps the boost at slow_cold
+XMW1 well top avdd well sg13_lv_pmos w={2*wwell} l=0.13u ng=1 ad={2*wwell*0.34e-6} as={2*wwell*0.34e-6} pd={2*(2*wwell+0.34e-6)} ps={2*(2*wwell+0.34e-6)} $ n-well to avdd while the top is low, 3 um at least against the well's dip when the top falls
+XMW2 well avdd top well sg13_lv_pmos w={wwell} l=0.13u ng=1 ad={wwell*0.34e-6} as={wwell*0.34e-6} pd={2*(wwell+0.34e-6)} ps={2*(wwell+0.34e-6)} $ n-well to the top while it is boosted, 1.5 um at least to keep up with the long charging device's top
 XMPASS gate pass top well sg13_lv_pmos w={wbst} l=0.13u ng=1 ad={wbst*0.34e-6} as={wbst*0.34e-6} pd={2*(wbst+0.34e-6)} ps={2*(wbst+0.34e-6)} $ gate follows the top within 0.2 ns
 XMPON pass vcm_on vcm avss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.510p as=0.510p pd=3.68u ps=3.68u $ outruns the pass pull-up
 XMPOFF pass vcm_on avdd well sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ min length, closes the pass; in the boost well, so that a kicked pass gate stays reverse-biased
