@@ -28,6 +28,21 @@ Latch noise at 125 C
    The noise bench showed that the latch, not the preamplifier, set the input-referred noise at 125 C.
    A 5 um x 5 um cap_cmim on each latch node brings it under the specification's 0.25 LSB rms.
 
+Tail left floating in reset
+   In reset the preamplifier tail floats and settles about a threshold above the lower top plate, so
+   the input devices hold a gate charge that follows the sampled input. The conversion bench (scratch
+   copies at 7 levels) gave the comparator's share of the conversion's third order by swapping it for
+   two 45 fF linear capacitors: about -1.2e-4 per V^2 at typical and +1.7e-4 at fast_hot, with pair 8's
+   weight error fitted out. Holding the tail at avss in reset (a 0.5 um NMOS on clkb) kept
+   comparator_delay at 13.19 ns at slow_cold and comparator_noise within 0.125 LSB rms, and took the
+   full-scale HD3 of the codes from -78.4 to -82.0 dBc at typical and from -78.3 to -83.3 dBc at
+   fast_hot with nominal weights. With pair 8's error fitted out, though, the conversion's own third
+   order grew from +2.8e-4 to +4.3e-4 per V^2 at typical and from +7.0e-4 to +8.7e-4 at fast_hot, and
+   the codes only improved because that term cancels the sampler's, which is about -4.4e-4 and
+   -7.6e-4. The input devices then sit in depletion, whose capacitance still bends with the plate
+   voltage. The tail stays floating, and the larger part of the conversion's third order is not in
+   the comparator (see the conversion bench in Driver).
+
 Noise bench mechanics
    ``.noise`` needs every node saved before it runs, the input source needs ``ac 1``, and variables
    must be copied across plots with ``set`` before the noise plot is read. The bench first runs a
@@ -456,6 +471,22 @@ Boost handed back to avdd at slow_cold
    it. The change costs 0.8 dB at slow and 0.5 dB at fast, and the -76 dBc margin is
    now missed at slow, fast and fast_hot. At slow the third harmonic is unchanged (-79.39 dBc) and
    the loss is in the other harmonics, which is not analysed yet.
+
+Conversion bench and what it rules out
+   The conversion bench converts 13 DC levels over ±0.96 V with the decisions forced to the ideal MCS
+   sequence and rebuilds each unquantized code from the residue at the last comparison. At typical it
+   gives -5.80e-4 per V^2 (HD3 -76.8 dBc at full scale) and at fast_hot -6.34e-4 (-76.0 dBc). Most of
+   that is pair 8's weight error (0.08 and 0.11 LSB), a step at mid-scale that a cubic fit over these
+   levels reads as a third order. With it fitted out, the codes give -2.7e-4 (-83.5 dBc) and -2.0e-4
+   (-86.1 dBc), the held sample -4.4e-4 and -7.5e-4, and the conversion itself +1.7e-4 and +5.8e-4.
+   The sampler's share sits in the held value, before pair 5 moves. Scratch copies at 7 levels ruled
+   out three candidates. The kick of the first strobe is 8.5 LSB at ±0.96 V while it lasts, but the
+   codes with cmp_clk held low match within 0.001 LSB. Pair 5's release adds +1e-4 at typical and
+   +6e-5 at fast_hot, the same with the comparator swapped for linear capacitors. Zero junction areas
+   on XMS2 and XMT1 changed nothing. A run of two conversions at each level read the same residues as
+   one conversion from the operating point within 0.02 LSB, so the bench needs no warm-up conversion.
+   That run stopped with "timestep too small" at 375 ns at +0.96 V, on the node of the avdd board
+   capacitor, with this deck's plain gear options.
 
 Array
 -----
