@@ -121,6 +121,26 @@ CPU time from ngspice
    ngspice 45's ``rusage`` prints elapsed time, not CPU time, on this build. The ramp command reads the
    CPU time of its finished ngspice runs from the operating system instead.
 
+Third harmonic made in the conversion
+   The ramp command's tone at typical (875 kHz, 16 conversions, commit ad994c5) held its samples at
+   -78.5 dBc of THD, but the unquantized codes rebuilt from the residue came out at -63.5 dBc, a clean
+   third order of -2.6e-3 per V^2 of the held top-plate voltage (0.026 LSB rms left after a cubic fit).
+   Reading the top plates before every strobe showed where it is made: the step of capacitor 8 is
+   0.36 LSB larger at ±0.96 V than near zero, and the steps of capacitors 7 and 6 follow where the
+   plates stand when they switch. Scratch runs of the whole converter ruled out three causes, each
+   with the same third order: the input held flat through each conversion (-2.65e-3), the
+   comparator's tail held at avss in reset (-2.45e-3), and the deck without ``rshunt`` (-2.64e-3,
+   after which slow_cold stopped, so the option stays). The conversion bench of DC levels with forced
+   decisions, started from an operating point, showed none of it with ngspice's plain options and
+   all of it with the whole-converter decks' options. ``rshunt`` alone brings it in there, while 10
+   Gohm on the comparator's tail and latch nodes alone brings in a fifth of it, and on the drivers'
+   wells and boost nodes or the switches' wells none. So the conversion's third order depends on
+   floating nodes near the top plates that an operating point holds where the running converter
+   never has them. That bench with the whole-converter options still gave a transfer of another
+   shape than the tone's (+6.5e-4 per V^2 at typical with capacitor 8's step fitted out), so it cannot
+   stand as the model's block run for the term, and the model does not carry it yet. The node is not
+   found. The conversion bench was a scratch deck (commit e9d4c84) and is not kept.
+
 Mismatch
 --------
 
@@ -473,7 +493,7 @@ Boost handed back to avdd at slow_cold
    the loss is in the other harmonics, which is not analysed yet.
 
 Conversion bench and what it rules out
-   The conversion bench converts 13 DC levels over ±0.96 V with the decisions forced to the ideal MCS
+   The conversion bench (a scratch deck at commit e9d4c84) converted 13 DC levels over ±0.96 V with the decisions forced to the ideal MCS
    sequence and rebuilds each unquantized code from the residue at the last comparison. At typical it
    gives -5.80e-4 per V^2 (HD3 -76.8 dBc at full scale) and at fast_hot -6.34e-4 (-76.0 dBc). Most of
    that is pair 8's weight error (0.08 and 0.11 LSB), a step at mid-scale that a cubic fit over these

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed once before design work, by reading and hand calculation, a second set of cases
-was raised later against the plan, and a third round followed the first whole converter. Each row below is a failing case that held for the plan, with what we
-changed and the run or test that shows it. Rows marked "open" are on the sign-off's pending list.
+The plan was reviewed before design work by reading and hand calculation, and again after the first
+whole converter ran. Each row below is a failing case that held for the plan, with what we changed and
+the run or test that shows it. Rows marked "open" are on the sign-off's pending list. A third round,
+after every locked row had a figure, ran the converter near Nyquist and has its own table below.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +123,82 @@ changed and the run or test that shows it. Rows marked "open" are on the sign-of
      - The ramp measures the kit's flip-flop and buffer at its own corner before each run
      - ramp at every corner (it prints bridge_delay_ns)
 
+Near Nyquist
+------------
+
+Once every locked row had a figure, the whole converter was run on inputs that no bench used (a tone
+near Nyquist, a slow tone and DC levels after full-scale steps), and the model was run again with each
+mechanism switched off. The revised plan was then read again against the specification. The rows that
+belong to the stretch SFDR are the next work where they are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The whole converter on a 937.5 kHz tone gives HD3 near -61 dBc at typical, where the sampler bench
+       reads -79 dBc and the model's SFDR is 69.3 dBc
+     - serious
+     - The ramp command also converts a tone near Nyquist at typical and fast_hot, and reads the held
+       samples and the unquantized codes. The cause is found and mended, and the model gains what is left
+     - project rows tone_held_thd, tone_converted_thd, tone_model_rms and tone_model_diff
+   * - The sampler bench samples every 100 ns with its drivers at vcm and an ideal track edge, unlike a
+       conversion
+     - serious
+     - The sampler takes 16 samples of an 875 kHz tone at the converter's 500 ns period, track through
+       the kit's buffer, pair 5 tied and released as in a conversion
+     - sampler_thd and the project row sampler_margin (-76 dBc) at every corner
+   * - The ramp and the model bench shared block runs through a cache in the build tree
+     - moderate
+     - Each command makes its own block runs in its own folder, and the lock lists power first so that
+       its run starts first
+     - pytest test_each_corner_makes_its_own_run, CI time in the README
+   * - The datasheet gave the DAC's LSB as the converter's
+     - moderate
+     - The datasheet gives the transfer at each corner from the ramp and names the LSB of every row
+     - datasheet, Transfer
+   * - The stretch SFDR is missed at every corner
+     - serious
+     - Weights made nominal in layout, the sampler held at -80 dBc and a larger unit capacitor
+     - next work: sfdr_stretch, weight_error_units
+   * - The unit-sigma row takes in the wiring's systematic weight errors
+     - moderate
+     - The fit subtracts the weights of the same array without mismatch
+     - project row dac_unit_sigma
+   * - Sixteen codes have a quantization floor near -70 dBc, so the tone's codes cannot show a harmonic
+       at -60 dBc nor tell a model without it
+     - serious
+     - Each conversion's code is rebuilt without quantization from its decisions and the residue at
+       the last strobe, for the transistors and for the model
+     - tone_converted_thd and tone_model_rms
+   * - The tone and the ramp would not fit CI as separate commands once the cache is gone
+     - serious
+     - The tone runs inside the ramp command beside the ramp transient, with the same block runs
+     - CPU times printed by the ramp command, CI time in the README
+   * - A sampler near Nyquist of a 100 ns period would sample near 5 MHz and overstate slope errors
+     - serious
+     - The sampler keeps a tone near 1 MHz at the converter's own 500 ns period
+     - sampler_thd at every corner
+   * - A lone step of capacitor 8 reads top-plate nonlinearity as a weight error
+     - serious
+     - Weights read as the converter uses them, capacitor k against capacitors k-1 to 0 and the dummy
+       at the comparator's trip point
+     - next work: weight_error_units
+   * - At fast_hot the first kept codes after reset were 2 codes off the model
+     - serious
+     - The tone's record starts with the first code that dvalid marks, so it holds that code to the
+       model
+     - tone_model_diff and tone_model_rms at fast_hot
+   * - The sampler's third harmonic adds in phase with the mismatch spur, so the unit rule fails at
+       fast_hot
+     - serious
+     - The unit is chosen at fast_hot with the measured sampler term on, and the sampler is held at
+       -80 dBc
+     - next work: sfdr_stretch at fast_hot
+   * - Removing the mean over ten seeds gives a unit sigma 28% under the kit's
+     - moderate
+     - The fit subtracts the weights of the same array without mismatch
+     - project row dac_unit_sigma

@@ -17,10 +17,10 @@ CLOCK_S = 38.46e-9
 HOLD_CLOCKS = 11  # sample to the return of every pair in benches/hold.sp
 HOLD_READS_S = (20e-9, 30e-9)  # after the return, late enough for the plates at slow_cold
 
-# sampler run: 9 samples of one cycle, 1.1 MHz at the deck's 100 ns period
-SAMPLER_SAMPLES = 9
-SAMPLER_CYCLES = 1
-SAMPLER_PERIOD_S = 100e-9
+# sampler run: 16 samples of 7 cycles, 875 kHz at the converter's own 500 ns period
+SAMPLER_SAMPLES = 16
+SAMPLER_CYCLES = 7
+SAMPLER_PERIOD_S = 13 * CLOCK_S
 SAMPLER_EDGE_S = 0.15e-9  # middle of the track fall
 
 # comparator trip search: 16 strobes over 32 mV, then 0.5 mV a strobe
@@ -130,7 +130,8 @@ def array_mismatch(corner, seeds):
 
 def held_samples(corner):
     """Sampling instants and held differential top-plate voltages of the sampler run."""
-    corner.run("sampler", "sampler", samples=SAMPLER_SAMPLES, cycles=SAMPLER_CYCLES)
+    corner.run("sampler", "sampler", kit=True, drop=[".include sg13g2_stdcell.spice"], samples=SAMPLER_SAMPLES,
+               cycles=SAMPLER_CYCLES)
     record = corner.record("sampler.txt", 2)
     if len(record) != SAMPLER_SAMPLES:
         raise runs.RunError(f"sampler.txt holds {len(record)} samples, {SAMPLER_SAMPLES} wanted")

@@ -164,3 +164,4 @@ def test_each_corner_makes_its_own_run(tmp_path):
         assert "Circuit: * array_weights" in (folder / "array_weights.log").read_text()
     third, _ = parameters.array_steps(other, loads=0, header=runs.mismatch_header(other.header, other.folder, 2))
     assert not np.array_equal(first, third)
+
