@@ -143,8 +143,10 @@ belong to the stretch SFDR are the next work where they are not covered yet.
        reads -79 dBc and the model's SFDR is 69.3 dBc
      - serious
      - The ramp command also converts a tone near Nyquist at typical and fast_hot, and reads the held
-       samples and the unquantized codes. The cause is found and mended, and the model gains what is left
-     - project rows tone_held_thd, tone_converted_thd, tone_model_rms and tone_model_diff
+       samples and the unquantized codes. The held samples now meet -76 dBc. The third order is made in
+       the first DAC steps and its node is not found yet, so the model does not carry it (open)
+     - project rows tone_held_thd, tone_converted_thd, tone_model_rms and tone_model_diff; design
+       notes, "Third harmonic made in the conversion"
    * - The sampler bench samples every 100 ns with its drivers at vcm and an ideal track edge, unlike a
        conversion
      - serious
@@ -190,7 +192,9 @@ belong to the stretch SFDR are the next work where they are not covered yet.
    * - At fast_hot the first kept codes after reset were 2 codes off the model
      - serious
      - The tone's record starts with the first code that dvalid marks, so it holds that code to the
-       model
+       model. In a scratch run of this design the first two kept codes at fast_hot are within one code
+       of the model, and the largest difference, two codes, is at full scale from the conversion's
+       third order (open)
      - tone_model_diff and tone_model_rms at fast_hot
    * - The sampler's third harmonic adds in phase with the mismatch spur, so the unit rule fails at
        fast_hot

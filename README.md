@@ -3,8 +3,9 @@
 A fully differential 10-bit successive-approximation ADC with merged-capacitor switching, for the
 phase-current channels of a motor-drive chip. It runs from one 1.2 V supply (1.08 to 1.32 V) over
 -40 to 125 C, with sg13_lv devices only. The bench supplies a 1.0 V reference and a 0.5 V common mode,
-so the full scale is 2.0 Vpp differential and one LSB is 1.953 mV. A conversion takes 13 cycles of a
-26 MHz clock.
+so the full scale is 2.0 Vpp differential. One LSB of the DAC is 1.953 mV, and ±1.0 V spans about 990
+codes, so one code at the input is about 2.02 mV (the datasheet gives the transfer at each corner). A
+conversion takes 13 cycles of a 26 MHz clock.
 
 The input is sampled onto the top plates of two binary cap_cmim arrays through bootstrapped T switches.
 Every bottom plate starts at vcm, so the first decision needs no DAC step, and after each decision the
@@ -93,11 +94,12 @@ make plots RUN="..."                                       # datasheet plots and
 ```
 
 `make ramp` synthesises the logic, compiles it for co-simulation, draws the array and runs the ramp
-bench at typical. It prints each code with its sampled input and the largest code error after a
-best-fit gain and offset. `make test` is what CI runs (`.ci/run` installs the packages first).
-`make plots` reads the run folders that the last `signoff run signoff/sar_adc.toml` left in
-`build/signoff/sar_adc/spec` and writes the datasheet's plots and `doc/results.rst`. RUN names that
-run in the table.
+bench at typical, about 17 minutes on four cores. It prints each code with its sampled input, the largest
+code error after a best-fit gain and offset, and the tone's figures, and judges the rows of the ramp
+bench. Like `signoff sim`, it exits non-zero while a row is missed. `make test` is what CI runs
+(`.ci/run` installs the packages first). `make plots` reads the run folders that the last
+`signoff run signoff/sar_adc.toml` left in `build/signoff/sar_adc/spec` and writes the datasheet's
+plots, `doc/results.rst` and `doc/transfer.rst`. RUN names that run in the tables.
 
 ## Simulating the whole converter
 
@@ -108,9 +110,17 @@ through another, so the analog core sees real edges. Before each ramp the comman
 flip-flop and buffer at the corner (`benches/flop_delay.sp`) and sets the co-simulation's output delay
 to the flip-flop's clock-to-output time less the buffer's. The converter then holds 30 MOS in each of
 the nine drivers, 37 in each switch, 29 in the comparator, 4 in the decap and 4 in each of 21
-boundary buffers, 461 in all. The ramp
-starts from reset, discards the first conversion as the logic does, and converts six codes on a
-differential ramp from -1.0 V to +1.0 V.
+boundary buffers, 461 in all. The ramp starts from reset, discards the first conversion as the logic
+does, and converts six codes on a differential ramp from -1.0 V to +1.0 V.
+
+A slow ramp cannot show what the converter does near Nyquist, so at typical and fast_hot the same
+command runs a second transient from the same deck beside the ramp: a coherent 875 kHz tone at 0.98 of
+full scale, 7 cycles in the 16 conversions from the first code that dvalid marks. Sixteen codes have a
+quantization floor near -70 dBc in every bin, so the command reads the differential top-plate voltage
+before the first strobe of each conversion (the held sample) and before the last one (the residue),
+and rebuilds each conversion's unquantized code from decisions 9 to 1 with nominal weights plus the
+residue in steps of capacitor 0. It prints the THD of the held samples and of the unquantized codes,
+and compares the unquantized codes with the model's over the same sampled inputs and slopes.
 
 The power bench keeps the whole logic as transistors at typical, because the logic draws two thirds of
 the power. It converts three codes after the discarded one, reads the pin currents after the bond
@@ -128,9 +138,18 @@ the first DAC step's settling and the hold droop. The array and the comparator a
 kit's mismatch sections with a fixed seed a run. It then converts a 2.0 Vpp tone at 995.1 kHz and a
 slow ramp for each of 40 seeds and prints the worst seed's SNDR, SFDR, DNL and INL.
 
-The ramp bench runs the same parameter runs after its transistor ramp, converts the ramp's sampled
-inputs with the model's noise terms off, and prints the largest code difference (model_agreement).
-The datasheet (`doc/datasheet.rst`) lists each mechanism and the run that sets it.
+The ramp bench makes the same parameter runs in its own folder beside its transistor runs, converts
+the ramp's sampled inputs with the model's noise terms off, and prints the largest code difference
+(model_agreement). No bench reads another's results, and no run is cached: each command makes every
+run it needs. The sampling term is fitted to the sampler bench as it samples, 16 samples of an 875 kHz
+tone at the converter's own 500 ns period. The datasheet (`doc/datasheet.rst`) lists each mechanism
+and the run that sets it.
+
+The model does not yet carry the third order that the transistors make in the first DAC steps (about
+-2.6e-3 per V^2 of the held top-plate voltage, HD3 near -64 dBc on the tone at typical). Its SNDR and
+SFDR rows are therefore optimistic near Nyquist by about that harmonic, and the tone's rows and
+model_agreement at fast_hot are on the pending list (see the design notes, "Third harmonic made in
+the conversion").
 
 ## Logic
 
