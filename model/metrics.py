@@ -87,32 +87,30 @@ def sfdr_dbc(samples, tone_bin):
     return 10 * np.log10(tone / max(spurs.max(), tone * 1e-30))
 
 
+def _line_residual(x_values, y_values, x_name, y_name):
+    """y less its least-squares line in x."""
+    x = _record(x_values, least=3)
+    y = _record(y_values, least=3)
+    if x.size != y.size:
+        raise ValueError(f"{x.size} {x_name} against {y.size} {y_name}")
+    if np.ptp(x) == 0:
+        raise ValueError(f"the {x_name} do not span a range")
+    gain, offset = np.polyfit(x, y, 1)
+    return y - (gain * x + offset)
+
+
 def ramp_error_lsb(inputs, codes):
     """Largest code error after a best-fit gain and offset, in LSB of the fitted code scale.
 
     The fit is least squares of code against input, so the converter's own gain (the DAC reach) is
     taken out, and every code is compared with the fitted line at its input.
     """
-    x = _record(inputs, least=3)
-    y = _record(codes, least=3)
-    if x.size != y.size:
-        raise ValueError(f"{x.size} inputs against {y.size} codes")
-    if np.ptp(x) == 0:
-        raise ValueError("the inputs do not span a range")
-    gain, offset = np.polyfit(x, y, 1)
-    return float(np.max(np.abs(y - (gain * x + offset))))
+    return float(np.max(np.abs(_line_residual(inputs, codes, "inputs", "codes"))))
 
 
 def fitted_difference_rms(reference, values):
     """Rms of values less the best-fit gain and offset of reference."""
-    x = _record(reference, least=3)
-    y = _record(values, least=3)
-    if x.size != y.size:
-        raise ValueError(f"{x.size} reference values against {y.size} values")
-    if np.ptp(x) == 0:
-        raise ValueError("the reference does not span a range")
-    gain, offset = np.polyfit(x, y, 1)
-    return float(np.sqrt(np.mean((y - gain * x - offset) ** 2)))
+    return float(np.sqrt(np.mean(_line_residual(reference, values, "reference values", "values") ** 2)))
 
 
 def sine_fit_rms(instants, values, frequency):
