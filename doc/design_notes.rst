@@ -659,11 +659,15 @@ array where the bench holds the array.
      - 0.102
      - 0.156
 
-At ss with bcs passives the first DAC step takes 20.04 ns against the 20 ns of dac_settling, and the
-plates 18.6 ns against 16 ns, where slow_cold gives 14.95 and 15.2 ns; the cause is not analysed yet,
-and the case is on the pending list. A trace of that run shows a plain exponential tail of about
-3.5 ns, and a scratch run with the midpoint tie of the switch three times wider gave the same 20.07 ns,
-so the switch's midpoint is not the cause. The release settling of pair 5 misses its 19 ns there as it
+At ss with bcs passives the first DAC step took 20.04 ns against the 20 ns of dac_settling, and the
+plates 18.6 ns against 16 ns, where slow_cold gave 14.95 and 15.2 ns. The boost capacitor of each
+driver is a cap_cmim, 10% smaller at bcs, while its load is mostly gate capacitance, so every boosted
+vcm gate sat 30 to 50 mV lower and the held plates recovered slowly from the first step. A scratch
+run with the midpoint tie of the switch three times wider gave the same 20.07 ns, so the switch's
+midpoint is not the cause. With the wider vcm switches and the long charging device of the drivers
+(see Driver), the same crossing gives 4.89 ns for the first step, 8.98 ns for the plates and 10.78 ns
+for the release of pair 5 (``signoff sim`` of the settle bench on a copy of the configuration with
+the ss_bcs corner, run on this tree). The table above keeps the figures of the earlier drivers. The release settling of pair 5 misses its 19 ns there as it
 does at slow_cold, and the driver and switch junction rows miss at every crossing as at the locked
 corners. Nothing else failed at the crossings. The settle and switch figures were run with the
 blocks as they now stand; the comparator and array figures were run before the switch was last
