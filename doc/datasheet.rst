@@ -49,7 +49,7 @@ Block diagram
    * - comparator
      - Double-tail: integrating preamplifier, precharged latch and an SR latch that holds dec
    * - decap
-     - Damped MOS decoupling: 30 pF on vrefp and on vcm, 20 pF on avdd, 50 pF on dvdd
+     - Damped MOS decoupling: 30 pF on vrefp and on vcm, 20 pF on avdd, 150 pF on dvdd
    * - sar_logic
      - State counter, decision registers, driver controls and output register, synthesised to the
        kit's cells
@@ -148,7 +148,8 @@ every DAC step is scaled by 1/C_t, where C_t is the 512 units of a side plus its
 ±1.0 V therefore spans about 960 codes with an ideal array (32 to 992), and a little more with the
 parasitic, which shrinks the DAC steps more than the input. The codes left beyond ±1.0 V are the
 over-range that the comparator's untrimmed offset and the parasitic use. A full-scale tone is about
-0.3 to 0.6 dB below one that spans all 1024 codes, and the model's SNDR and SFDR carry that loss.
+0.3 dB below one that spans all 1024 codes (0.56 dB with an ideal array), and the model's SNDR and
+SFDR carry that loss.
 
 The ramp bench gives the transfer at each corner:
 
@@ -203,7 +204,9 @@ How each figure is made:
   a coherent 2.0 Vpp tone at 995.1 kHz (bin 1019 of 2048 at 2 MS/s), and DNL and INL the histogram
   of a slow ramp 5% past both ends of the code range.
 - sampler_thd, dac_settling and comparator_noise are transistor benches of the blocks, the first two
-  on the extracted array. The comparator noise is an estimate from .noise, since ngspice has no
+  on the extracted array. The sampler takes 16 samples of an 875 kHz full-scale tone at the
+  converter's own 500 ns period, with track from the kit's buffer, and reads each held value at the
+  first strobe. The comparator noise is an estimate from .noise, since ngspice has no
   periodic noise analysis.
 - power is the whole converter with its logic as transistors at typical, pin currents after the bond
   wires over whole conversions.
@@ -213,15 +216,25 @@ How each figure is made:
 Known limitations
 -----------------
 
-These project rows are not met in the same run, and are open on the sign-off's pending list:
+Near Nyquist the converter makes a third harmonic in its first DAC steps that the model does not
+carry yet. On a coherent 875 kHz tone at 0.98 of full scale, the whole converter's held samples read
+-81.0 dBc of THD at typical and -76.7 dBc at fast_hot, but its unquantized codes read -63.9 and
+-63.2 dBc, a third order of about -2.6e-3 per V^2 of the held top-plate voltage. The model's SNDR and
+SFDR in the results table leave that harmonic out, so near Nyquist they are optimistic by about that
+much. The same term puts the model two codes from the transistors at full scale at fast_hot
+(model_agreement). Its source is not found yet; the design notes list what was ruled out.
+
+These project rows are not met in the same run either, and are open on the sign-off's pending list:
 
 - At 1.32 V and -40 C (fast), one device of the sampling switch sees 1.335 V and one of the drivers
   1.353 V between its terminals, against 1.32 V, and a junction in each is forward-biased by up to
-  0.08 V (switch) and 0.145 V (driver). The avdd pin itself rings to 1.325 V through its bond wire at
-  the start of each track phase.
-- The plates of pair 5 settle 21.0 ns after the sampling edge at slow_cold against the 19 ns that the
-  design allows before the first decision.
-- The stretch SFDR of 72 dBc is not reached at any corner (67.7 to 71.9 dBc, model).
+  0.08 V (switch) and 0.17 V (driver). The avdd pin itself rings to 1.325 V through its bond wire at
+  the start of each track phase. Three attempts each are recorded in signoff/attempts.
+- The sampler reads -71.3 dBc of THD at fast_hot against the project's -76 dBc margin (-77.9 to
+  -81.9 dBc at the other corners).
+- The unit sigma fitted to ten mismatch seeds is 0.485% against 0.50% to 0.75%.
+- The stretch SFDR of 72 dBc is reached only at slow (67.3 to 73.1 dBc, model, without the third
+  order above).
 
 Model
 -----
@@ -248,7 +261,8 @@ that the model bench measures at the same corner in the same sign-off run.
      - (from the weights)
    * - Sampling nonlinearity
      - gain, offset_v, second_order_per_v, third_order_per_v2, aperture_s
-     - sampler: 9 held samples of a 1.1 MHz full-scale tone, least-squares fit
+     - sampler: 16 held samples of an 875 kHz full-scale tone at the converter's 500 ns period,
+       least-squares fit
    * - kT/C
      - ktc_noise_v
      - unit capacitance from array_weights, at the corner's temperature
@@ -278,15 +292,15 @@ the same run as the results.
    * - Supply
      - Power at typical (uW)
    * - avdd (switches, comparator, driver boosts)
-     - 25.0
-   * - dvdd (logic)
-     - 37.0
+     - 25.2
+   * - dvdd (logic, and the gate leakage of the 150 pF decap)
+     - 41.5
    * - vrefp (reference charge)
      - 2.9
    * - vcm
      - -0.1
    * - total
-     - 64.8
+     - 69.5
 
 Plots
 -----

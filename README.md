@@ -29,57 +29,65 @@ before it closes them onto vcm.
 
 ## Results
 
-Every figure below is from the sign-off run in CI on a clean clone of commit d870c9a, 2026-12-25
+Every figure below is from the sign-off run in CI on a clean clone of commit 9e91a7d, 2026-12-25
 (`.ci/run`, which runs `signoff run signoff/cdac.toml` and `signoff run signoff/sar_adc.toml`). The
 datasheet (`doc/datasheet.rst`) gives every locked row at every corner. "Worst" is the worst corner of
 the row's corners. Transistor figures are simulated from the hand-written netlists; wherever a bench
 holds the array, the array is its layout extraction. Model figures are the worst of 40 mismatch seeds.
+Code errors are in output codes (about 2.02 mV at the input), and noise, offset, droop and weights in
+the DAC's LSB of 1.953 mV.
 
 | Row | Limit | Result | Corners | Simulated as |
 |---|---|---|---|---|
-| converts_typical | at most 1 LSB | 0.62 LSB, end codes 17 and 1007 at -1.0 and +1.0 V | typical | transistors, logic in co-simulation |
-| converts | at most 1 LSB | worst 0.62 LSB (typical); slow_cold 0.61, fast_hot 0.40, fast 0.40, slow 0.39 | all five | transistors, logic in co-simulation |
-| model_agreement | at most 1 LSB | 1 LSB at every corner | all five | model against transistors |
-| sndr | at least 57.5 dB | worst 59.81 dB (fast_hot); typical 60.35 | all five | model |
-| sfdr | at least 66 dBc | worst 67.68 dBc (fast); typical 69.28 | all five | model |
+| power | at most 250 uW | 69.5 uW: analog 25.2, logic 41.5, vrefp 2.9, vcm -0.1 | typical | transistors, logic as transistors |
+| converts_typical | at most 1 LSB | 0.37 LSB, end codes 16 and 1007 at -1.0 and +1.0 V | typical | transistors, logic in co-simulation |
+| converts | at most 1 LSB | worst 0.48 LSB (fast_hot); typical 0.37, slow 0.39, slow_cold 0.39, fast 0.40 | all five | transistors, logic in co-simulation |
+| model_agreement | at most 1 LSB | 1 LSB at four corners, 2 LSB at fast_hot (open) | all five | model against transistors |
+| sndr | at least 57.5 dB | worst 59.73 dB (fast_hot); typical 60.38 | all five | model |
+| sfdr | at least 66 dBc | worst 67.32 dBc (fast_hot); typical 69.69 | all five | model |
 | dnl | at most 0.6 LSB | worst 0.37 LSB (fast) | all five | model |
-| inl | at most 1.0 LSB | worst 0.58 LSB (fast_hot) | all five | model |
-| sndr_stretch | at least 59.5 dB | met, worst 59.81 dB | all five | model |
-| sfdr_stretch | at least 72 dBc | missed, 67.68 to 71.92 dBc | all five | model |
-| sampler_thd | at most -70 dBc | worst -70.9 dBc (fast_hot); typical -79.3 | all five | transistors, extracted array |
-| dac_settling | at most 20 ns | worst 14.95 ns (slow_cold); typical 4.81 | all five | transistors, extracted array |
+| inl | at most 1.0 LSB | worst 0.56 LSB (fast_hot) | all five | model |
+| sndr_stretch | at least 59.5 dB | met, worst 59.73 dB | all five | model |
+| sfdr_stretch | at least 72 dBc | missed, 67.32 to 73.06 dBc (met at slow) | all five | model |
+| sampler_thd | at most -70 dBc | worst -71.32 dBc (fast_hot); typical -80.48 | all five | transistors, extracted array |
+| dac_settling | at most 20 ns | worst 6.21 ns (slow); typical 4.73 | all five | transistors, extracted array |
 | comparator_noise | at most 0.25 LSB rms | worst 0.128 LSB rms (fast, 125 C) | all five at 125 C | transistors, estimate from .noise |
-| power | at most 250 uW | 64.8 uW: analog 25.0, logic 37.0, vrefp 2.9, vcm -0.1 | typical | transistors, logic as transistors |
 | logic_bench, logic_bench_length | no failure, at least 1,024 conversions | 0 failures in 1,682 conversions | | RTL in Icarus |
 | logic_reset | no unknown output | 0 | | RTL and netlist in Icarus |
 | flow_routing, flow_setup, flow_hold | no violation, no negative slack | 0 violations, setup slack 0.49 ns, hold slack 0.12 ns | slow and fast Liberty | OpenROAD |
+| tone_held_thd (project) | at most -76 dBc | -81.02 dBc (typical), -76.69 dBc (fast_hot) | typical, fast_hot | transistors, logic in co-simulation |
+| tone_converted_thd (project) | at most -76 dBc | -63.87 dBc (typical), -63.21 dBc (fast_hot) (open) | typical, fast_hot | transistors, logic in co-simulation |
+| tone_model_rms (project) | at most 0.1 LSB rms | 0.232 (typical), 0.168 (fast_hot) (open) | typical, fast_hot | model against transistors |
+| tone_model_diff (project) | at most 1 LSB | 1 (typical), 2 (fast_hot) (open) | typical, fast_hot | model against transistors |
+| sampler_margin (project) | at most -76 dBc | worst -71.32 dBc (fast_hot, open); -77.9 to -81.9 elsewhere | all five | transistors, extracted array |
 | first_code_after_reset (project) | conversion 2 | 2 | typical | transistors, logic in co-simulation |
 | comparator_delay (project) | at most 15 ns | 12.84 ns | slow_cold | transistors |
 | transistor_logic (project) | at most 1 LSB | 0.29 LSB over three conversions | typical | transistors, logic as transistors |
 | comparator_offset (project) | sigma at most 3 LSB | 1.39 LSB (typical), 1.04 LSB (slow_cold), 12 seeds | typical, slow_cold | transistors |
 | dac_mismatch (project) | at most 0.12 LSB rms, every seed | worst 0.089 LSB rms of 10 seeds | typical | transistor drivers, extracted array |
-| dac_unit_sigma (project) | 0.50% to 0.75% | 0.85%, mean of 10 seeds (open) | typical | extracted array |
+| dac_unit_sigma (project) | 0.50% to 0.75% | 0.485%, mean of 10 seeds (open) | typical | extracted array |
 | switch_ron (project) | at most 100 ohm | worst 88.9 ohm (slow); fast 44.5 | all five | transistors |
-| hold (project) | at most 0.1 LSB | 0.066 LSB | fast_hot | transistors, extracted array |
+| hold (project) | at most 0.1 LSB | 0.062 LSB | fast_hot | transistors, extracted array |
 | tie_leak (project) | at most 1000 pA | 0.00005 pA | fast_hot | transistors |
-| switch_stress (project) | at most 1.32 V | 1.335 V (open) | fast | transistors, extracted array |
-| switch_junction (project) | at most 0 V | 0.082 V forward (open) | fast | transistors, extracted array |
-| driver_stress (project) | at most 1.32 V | 1.353 V (open) | fast | transistors, extracted array |
-| driver_junction (project) | at most 0 V | 0.145 V forward (open) | fast | transistors, extracted array |
-| driver_delay (project) | at most 1.5 ns | worst 1.10 ns (slow) | all five | transistors, extracted array |
-| driver_plate_settling (project) | at most 16 ns | 15.24 ns | slow_cold | transistors, extracted array |
-| driver_release_delay (project) | at least 1 ns | 1.80 ns | fast | transistors |
-| driver_release_settling (project) | at most 19 ns | worst 21.04 ns (slow_cold, open); slow 11.3 | all five | transistors, extracted array |
+| switch_stress (project) | at most 1.32 V | 1.335 V (open, three attempts recorded) | fast | transistors, extracted array |
+| switch_junction (project) | at most 0 V | 0.082 V forward (open, three attempts recorded) | fast | transistors, extracted array |
+| driver_stress (project) | at most 1.32 V | 1.353 V (open, three attempts recorded) | fast | transistors, extracted array |
+| driver_junction (project) | at most 0 V | 0.166 V forward (open, three attempts recorded) | fast | transistors, extracted array |
+| driver_delay (project) | at most 1.5 ns | worst 1.13 ns (slow) | all five | transistors, extracted array |
+| driver_plate_settling (project) | at most 16 ns | 9.88 ns | slow_cold | transistors, extracted array |
+| driver_release_delay (project) | at least 1 ns | 1.81 ns | fast | transistors |
+| driver_release_settling (project) | at most 19 ns | worst 11.57 ns (slow_cold) | all five | transistors, extracted array |
 | top_plate_parasitic (array) | at most 2.5% | 1.90% typical, 1.75% slow, 2.08% fast; DRC clean, LVS match | typical, slow, fast | layout extraction |
 
 The ramp and model commands measured the CPU time of each ngspice run they made (the operating
-system's count for that child) in the same run. The ramp's transistor runs took 469 s at typical, 427 s
-at slow, 498 s at slow_cold, 513 s at fast and 425 s at fast_hot. Its block runs for the model took
-another 38 to 303 s a corner, and the runs that the model bench had already made at that corner were
-taken from it. The model bench's own block runs took 160 to 387 s a corner. The three planted faults of
-the converter (the boost capacitor of the sampling switch bypassed, two bit capacitors swapped in the
-array's port list, and each decision registered into the wrong driver pair) failed switch_ron, dnl and
-logic_bench in the same CI run, and the array's strap fault failed LVS, as they must.
+system's count for that child) in the same run. The ramp's transistor runs took 470 s at typical, 428 s
+at slow, 497 s at slow_cold, 502 s at fast and 402 s at fast_hot, and its near-Nyquist tone another
+1,002 s at typical and 847 s at fast_hot. The block runs that the ramp command makes for its model took
+305 to 367 s a corner, and the model bench's own block runs 374 to 446 s a corner. The three planted
+faults of the converter (the boost capacitor of the sampling switch bypassed, two bit capacitors
+swapped in the array's port list, and each decision registered into the wrong driver pair) failed
+switch_ron, dnl and logic_bench in the same CI run, and the array's strap fault failed LVS, as they
+must.
 
 ## Setup and use
 
@@ -94,7 +102,8 @@ make plots RUN="..."                                       # datasheet plots and
 ```
 
 `make ramp` synthesises the logic, compiles it for co-simulation, draws the array and runs the ramp
-bench at typical, about 17 minutes on four cores. It prints each code with its sampled input, the largest
+bench at typical. Its longest run, the tone beside the ramp, took 988 s of CPU when this command ran
+on a fresh clone with an empty HOME (commit ad994c5). It prints each code with its sampled input, the largest
 code error after a best-fit gain and offset, and the tone's figures, and judges the rows of the ramp
 bench. Like `signoff sim`, it exits non-zero while a row is missed. `make test` is what CI runs
 (`.ci/run` installs the packages first). `make plots` reads the run folders that the last
@@ -171,21 +180,27 @@ extraction and its top-plate parasitic. Only a last line of SIGNOFF PASS is sign
 open the run ends in SIGNOFF OPEN, and `signoff/pending` lists each open row with its best figure and
 reason.
 
-In CI on this machine (8 cores), `.ci/run` took 2,523 s (42 minutes) after installation for the whole
+In CI on this machine (8 cores), `.ci/run` took 2,389 s (40 minutes) after installation for the whole
 of `make test`: pytest, the array's sign-off and the converter's sign-off, on a clean clone of commit
-d870c9a on 2026-12-25. The converter's sign-off spent 2,122 s on its rows, most of it waiting for the
-21-minute power run, which the sign-off starts after the ramp, model, sampler, settle and noise runs,
-and 347 s on the planted faults.
+9e91a7d on 2026-12-25, with an empty HOME. The converter's sign-off spent 1,785 s on its rows and 550 s
+on the planted faults, whose model fault makes every block run of the model bench again at five
+corners. The power run comes first in the lock, so it starts first. The near-Nyquist tone at typical
+(1,002 s of CPU) and the power run (about 1,300 s of CPU in a scratch run of this design) set the
+rows' length; the two overlap.
 
 ## What is not built or not met
 
-- Not met, with their best figures and reasons in `signoff/pending`: switch_stress (1.335 V at fast,
-  where the avdd pin itself rings to 1.325 V), switch_junction (0.082 V), driver_stress (1.353 V),
-  driver_junction (0.145 V), driver_release_settling (21.04 ns at slow_cold) and dac_unit_sigma
-  (0.85%).
-- Outside CI, at ss with bcs passives, the first DAC step takes 20.04 ns against 20 ns (see the design
-  notes' crossings). In CI, the power bench finds the dvdd pin 10.3 mV from its source at a comparator
-  strobe, against the 10 mV of the decap budget in the architecture. Both are on the pending list.
+- Near Nyquist the converter makes a third order of about -2.6e-3 per V^2 of the held top-plate
+  voltage in its first DAC steps (HD3 near -64 dBc on the tone), which the model does not carry yet.
+  Its source is not found (design notes, "Third harmonic made in the conversion"). The tone's rows
+  tone_converted_thd, tone_model_rms and tone_model_diff, and model_agreement at fast_hot, are open
+  with their figures in `signoff/pending`, and the model's SNDR and SFDR rows are optimistic near
+  Nyquist by about that harmonic.
+- Not met, with their best figures and reasons in `signoff/pending`: sampler_margin (-71.3 dBc at
+  fast_hot against -76 dBc), dac_unit_sigma (0.485%), and the four stress and junction rows at fast
+  (switch_stress 1.335 V, switch_junction 0.082 V, driver_stress 1.353 V, driver_junction 0.166 V),
+  each with three attempts recorded in `signoff/attempts` as out_of_reach. The avdd pin itself rings
+  to 1.325 V at fast.
 - No block but the array is drawn; the switch, drivers, comparator and decap are simulated from their
   netlists.
 - The logic testbench does not catch a reset synchroniser cut to one flip-flop: it asks only that
@@ -205,6 +220,6 @@ and 347 s on the planted faults.
 | benches/ | ngspice decks, their post scripts, the ramp, model and logic commands and the co-simulation wrapper |
 | model/ | converter model, its parameter runs, spectrum, linearity and capacitor-weight code |
 | sizing/ | gm/ID and delay table generators and the generated tables |
-| signoff/ | locked limits copy, the two sign-off configurations and the pending list |
+| signoff/ | locked limits copy, the two sign-off configurations, the pending list and the records of the attempts on the rows out of reach |
 | tests/ | pytest tests, their cases and the planted faults |
 | doc/ | datasheet, its results table and plots (written by `doc/plots.py`), design review table and design notes |
