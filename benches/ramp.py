@@ -58,12 +58,16 @@ def main():
     if tone:
         tone_figures(corner.folder / "tone", corner.vdd, model)
 
-    own = {"cpu_s": corner.folder, "tone_cpu_s": corner.folder / "tone"}
-    for name, folder in own.items():
-        if name == "cpu_s" or tone:
-            print(f"{name} = {sum(cpu for deck, cpu in runs.CPU_S.items() if Path(deck).parent == folder):.1f}")
-    model_cpu = sum(cpu for deck, cpu in runs.CPU_S.items() if Path(deck).parent not in own.values())
-    print(f"model_cpu_s = {model_cpu:.1f}")
+    ramp_cpu, tone_cpu = folder_cpu_s(corner.folder), folder_cpu_s(corner.folder / "tone")
+    print(f"cpu_s = {ramp_cpu:.1f}")
+    if tone:
+        print(f"tone_cpu_s = {tone_cpu:.1f}")
+    print(f"model_cpu_s = {sum(runs.CPU_S.values()) - ramp_cpu - tone_cpu:.1f}")
+
+
+def folder_cpu_s(folder):
+    """CPU seconds of the finished ngspice runs made in one folder."""
+    return sum(cpu for deck, cpu in runs.CPU_S.items() if Path(deck).parent == folder)
 
 
 def sampled(folder, vdd, expected, bench):
