@@ -217,14 +217,16 @@ Known limitations
 -----------------
 
 Near Nyquist the converter makes a third harmonic in its first DAC steps that the model does not
-carry yet. On a coherent 875 kHz tone at 0.98 of full scale, the whole converter's held samples read
+carry yet. In the sign-off run of the results table, on a coherent 875 kHz tone at 0.98 of full
+scale, the whole converter's held samples (transistors, extracted array) read
 -81.0 dBc of THD at typical and -76.7 dBc at fast_hot, but its unquantized codes read -63.9 and
 -63.2 dBc, a third order of about -2.6e-3 per V^2 of the held top-plate voltage. The model's SNDR and
 SFDR in the results table leave that harmonic out, so near Nyquist they are optimistic by about that
 much. The same term puts the model two codes from the transistors at full scale at fast_hot
 (model_agreement). Its source is not found yet; the design notes list what was ruled out.
 
-These project rows are not met in the same run either, and are open on the sign-off's pending list:
+These project rows are not met in the same run either (transistors, extracted array where the bench
+holds it, and the model for the stretch row), and are open on the sign-off's pending list:
 
 - At 1.32 V and -40 C (fast), one device of the sampling switch sees 1.335 V and one of the drivers
   1.353 V between its terminals, against 1.32 V, and a junction in each is forward-biased by up to
