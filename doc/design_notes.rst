@@ -133,10 +133,11 @@ Third harmonic made in the conversion
    after which slow_cold stopped, so the option stays). The conversion bench of DC levels with forced
    decisions, started from an operating point, showed none of it with ngspice's plain options and
    all of it with the whole-converter decks' options. ``rshunt`` alone brings it in there, while 10
-   Gohm on the comparator's tail and latch nodes alone brings in a fifth of it, and on the drivers'
-   wells and boost nodes or the switches' wells none. So the conversion's third order depends on
-   floating nodes near the top plates that an operating point holds where the running converter
-   never has them. That bench with the whole-converter options still gave a transfer of another
+   Gohm on every internal node of the comparator alone brings in a fifth of it, and on every internal
+   node of the switches or of the drivers none (scratch runs at 0.16 and 0.96 V). The kit devices'
+   internal noise nodes sit at 0 V with and without ``rshunt``. So the conversion's third order
+   depends on where some high-impedance node stands, which an operating point and the running
+   converter set differently, and that node lies outside the blocks' own internal nodes. That bench with the whole-converter options still gave a transfer of another
    shape than the tone's (+6.5e-4 per V^2 at typical with capacitor 8's step fitted out), so it cannot
    stand as the model's block run for the term, and the model does not carry it yet. The node is not
    found. The conversion bench was a scratch deck (commit e9d4c84) and is not kept.
