@@ -180,13 +180,14 @@ extraction and its top-plate parasitic. Only a last line of SIGNOFF PASS is sign
 open the run ends in SIGNOFF OPEN, and `signoff/pending` lists each open row with its best figure and
 reason.
 
-In CI on this machine (8 cores), `.ci/run` took 2,389 s (40 minutes) after installation for the whole
+In CI on this machine (8 cores), `.ci/run` took 2,242 s (37 minutes) after installation for the whole
 of `make test`: pytest, the array's sign-off and the converter's sign-off, on a clean clone of commit
-9e91a7d on 2026-12-25, with an empty HOME. The converter's sign-off spent 1,785 s on its rows and 550 s
-on the planted faults, whose model fault makes every block run of the model bench again at five
-corners. The power run comes first in the lock, so it starts first. The near-Nyquist tone at typical
-(1,002 s of CPU) and the power run (about 1,300 s of CPU in a scratch run of this design) set the
-rows' length; the two overlap.
+d679b11 on 2026-12-25, with an empty HOME and ../shared beside it. Its values.csv is the same as that
+of the run of 9e91a7d behind the results above. The converter's sign-off spent 1,701 s on its rows
+and 486 s on the planted faults, whose model fault makes every block run of the model bench again at
+five corners. The power run comes first in the lock, so it starts first. The near-Nyquist tone at
+typical (1,002 s of CPU) and the power run (about 1,300 s of CPU in a scratch run of this design) set
+the rows' length; the two overlap.
 
 ## What is not built or not met
 
