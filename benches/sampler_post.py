@@ -4,23 +4,12 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.metrics import power_spectrum, read_columns, thd_dbc
+from model.metrics import harmonic_dbc, read_columns, thd_dbc
 
 SAMPLES = 16
 TONE_BIN = 7
-
-
-def hd3_dbc(samples, tone_bin):
-    power = power_spectrum(samples)
-    third = 3 * tone_bin % len(samples)
-    third = min(third, len(samples) - third)
-    if third in (0, tone_bin):
-        raise ValueError(f"the third harmonic of bin {tone_bin} folds onto DC or the tone")
-    return 10 * np.log10(max(power[third], power[tone_bin] * 1e-30) / power[tone_bin])
 
 
 def main():
@@ -35,7 +24,7 @@ def main():
         sys.exit(f"sampler_post: {path} holds {len(rows)} samples, {SAMPLES} wanted")
     try:
         thd = thd_dbc(rows[:, 1], TONE_BIN)
-        hd3 = hd3_dbc(rows[:, 1], TONE_BIN)
+        hd3 = harmonic_dbc(rows[:, 1], TONE_BIN, 3)
     except ValueError as error:
         sys.exit(f"sampler_post: {error}")
     print(f"thd_dbc = {thd:.2f}")

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from benches import sampler_post
+from model import metrics
 
 PERIOD = 13 * 38.46e-9
 
@@ -34,7 +35,7 @@ def test_third_harmonic_alone(tmp_path, monkeypatch, capsys):
 
 def test_second_harmonic_counts_in_thd_only():
     values = held(-80.0, second_dbc=-80.0)
-    assert sampler_post.hd3_dbc(values, sampler_post.TONE_BIN) == pytest.approx(-80.0, abs=0.01)
+    assert metrics.harmonic_dbc(values, sampler_post.TONE_BIN, 3) == pytest.approx(-80.0, abs=0.01)
 
 
 def test_short_record_fails(tmp_path, monkeypatch):
