@@ -17,6 +17,9 @@ DOUT = slice(5, 15)
 CLOCK, TOPP, TOPN = range(1, 4)
 STROBES = 10  # decisions 9 to 0
 READ_BEFORE_S = 2e-9  # the plates are read this long before a strobe, clear of its kickback
+# By the sixth strobe the plates are within about 16 mV of each other, so their own common-mode move
+# in the first steps (nonlinear capacitance, the comparator's first reset) is over.
+DRIFT_FROM_STROBE = 6
 
 
 def read_record(path):
@@ -49,24 +52,42 @@ def conversions(record, vdd):
     return pairs
 
 
-def plate_readings(plates, instants, vdd):
-    """Differential top-plate voltage before the first and before the last strobe after each sampling instant."""
+def strobe_plates(plates, instants, vdd):
+    """Top-plate voltages (P, N) read before each of the strobes that follow each sampling instant,
+    one row a conversion."""
     time = plates[:, TIME]
-    differential = plates[:, TOPP] - plates[:, TOPN]
     strobes = crossings(time, plates[:, CLOCK], vdd / 2, rising=True)
     instants = np.asarray(instants, dtype=float)
     if np.any(np.diff(instants) <= 0):
         raise ValueError("the sampling instants are not in order")
-    held, residue = [], []
+    reads = []
     for at, following in zip(instants, np.r_[instants[1:], np.inf]):
         own = strobes[(strobes > at) & (strobes < following)]
         if own.size != STROBES:
             raise ValueError(f"{own.size} strobes follow the sample at {at * 1e9:.1f} ns, {STROBES} wanted")
         if own[0] - READ_BEFORE_S < at or own[-1] > time[-1]:
             raise ValueError(f"the strobes after {at * 1e9:.1f} ns leave no time to read the plates")
-        held.append(np.interp(own[0] - READ_BEFORE_S, time, differential))
-        residue.append(np.interp(own[-1] - READ_BEFORE_S, time, differential))
-    return np.array(held), np.array(residue)
+        reads.append(own - READ_BEFORE_S)
+    reads = np.array(reads)
+    return np.interp(reads, time, plates[:, TOPP]), np.interp(reads, time, plates[:, TOPN])
+
+
+def plate_readings(plates, instants, vdd):
+    """Differential top-plate voltage before the first and before the last strobe after each sampling instant."""
+    positive, negative = strobe_plates(plates, instants, vdd)
+    differential = positive - negative
+    return differential[:, 0], differential[:, -1]
+
+
+def top_plate_drift_v(plates, instants, vdd):
+    """Largest move of the top plates' common mode over the strobes from DRIFT_FROM_STROBE to the last,
+    over every conversion.
+
+    Merged-capacitor switching keeps the common mode once the plates have converged, so a move there
+    is charge that the plates lose or gain."""
+    positive, negative = strobe_plates(plates, instants, vdd)
+    common = (positive + negative)[:, DRIFT_FROM_STROBE - 1:] / 2
+    return float(np.max(common.max(axis=1) - common.min(axis=1)))
 
 
 def report(pairs, expected, bench):

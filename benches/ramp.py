@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.conversions import conversions, plate_readings, read_record, report  # noqa: E402
+from benches.conversions import conversions, plate_readings, read_record, report, top_plate_drift_v  # noqa: E402
 from model import converter, metrics, parameters, runs  # noqa: E402
 
 LOGIC = ROOT / "build" / "logic_cosim.vvp"
@@ -56,7 +56,7 @@ def main():
     parameters.describe(model)
     ramp_figures(corner, model)
     if tone:
-        tone_figures(corner.folder / "tone", corner.vdd, model)
+        tone_figures(corner.folder / "tone", corner.vdd, corner.lsb_v, model)
 
     ramp_cpu, tone_cpu = folder_cpu_s(corner.folder), folder_cpu_s(corner.folder / "tone")
     print(f"cpu_s = {ramp_cpu:.1f}")
@@ -94,9 +94,17 @@ def ramp_figures(corner, model):
     print(f"code_at_max = {codes[-1]}")
     print(f"max_error_lsb = {metrics.ramp_error_lsb(inputs, codes):.4f}")
     print(f"model_diff_lsb = {np.max(np.abs(model_codes - codes))}")
+    print(f"top_plate_drift_lsb = {plate_drift_v(corner.folder, instants, corner.vdd) / corner.lsb_v:.4f}")
 
 
-def tone_figures(folder, vdd, model):
+def plate_drift_v(folder, instants, vdd):
+    try:
+        return top_plate_drift_v(metrics.read_columns(folder / "plates.txt", 4), instants, vdd)
+    except (OSError, ValueError) as error:
+        sys.exit(f"ramp plates: {error}")
+
+
+def tone_figures(folder, vdd, lsb_v, model):
     """Held samples and unquantized codes of the tone, and the model's over the same inputs and slopes.
 
     A record of 16 codes has a quantization floor near -70 dBc in every bin, so each conversion's
@@ -106,6 +114,7 @@ def tone_figures(folder, vdd, model):
     try:
         plates = metrics.read_columns(folder / "plates.txt", 4)
         held, residue = plate_readings(plates, instants, vdd)
+        drift = top_plate_drift_v(plates, instants, vdd)
     except (OSError, ValueError) as error:
         sys.exit(f"ramp tone: {error}")
     upper = (codes[None, :] >> np.arange(1, converter.BITS)[:, None]) & 1
@@ -125,6 +134,7 @@ def tone_figures(folder, vdd, model):
     print(f"tone_model_rms_lsb = {metrics.fitted_difference_rms(model_unquantized, unquantized):.4f}")
     print(f"tone_model_diff_lsb = {np.max(np.abs(model_codes - codes))}")
     print(f"tone_residual_lsb = {metrics.sine_fit_rms(instants, codes, TONE_FREQUENCY_HZ):.4f}")
+    print(f"tone_top_plate_drift_lsb = {drift / lsb_v:.4f}")
 
 
 def bridge_delay(corner):

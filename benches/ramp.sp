@@ -81,8 +81,16 @@ xblo2 lo2 lo2_q dvdd 0 sg13g2_buf_1
 xblo1 lo1 lo1_q dvdd 0 sg13g2_buf_1
 xblo0 lo0 lo0_q dvdd 0 sg13g2_buf_1
 
-.option method=gear reltol=1e-4 abstol=1e-9 gmin=1e-10 itl4=100 rshunt=1e10 klu
-.tran 1n {stop}
+* The whole converter has no operating point without a large gmin or a shunt on every node, and
+* either drains the top plates through the 512 internal nodes of each array half (1e10 ohm a node is
+* about 20 Mohm a plate). So the run starts from uic with only the board and pin nodes of the rails at
+* their levels, and the chip powers up from zero through its bond wires during reset.
+.ic v(xavdd.board)={vdd} v(xavdd.bond)={vdd} v(xavdd.sense)={vdd} v(avdd)={vdd}
+.ic v(xdvdd.board)={vdd} v(xdvdd.bond)={vdd} v(xdvdd.sense)={vdd} v(dvdd)={vdd}
+.ic v(xvrefp.board)={vref} v(xvrefp.bond)={vref} v(xvrefp.sense)={vref} v(vrefp)={vref}
+.ic v(xvcm.board)={vcm} v(xvcm.bond)={vcm} v(xvcm.sense)={vcm} v(vcm)={vcm}
+.option method=gear reltol=1e-4 abstol=1e-9 itl4=100 klu
+.tran 1n {stop} uic
 .control
 set num_threads=1
 save inp_source inn_source dvalid track dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 cmp_clk xcore.topp xcore.topn

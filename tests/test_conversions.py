@@ -73,24 +73,33 @@ def test_report_prints_each_conversion_and_stops_on_a_wrong_count(capsys):
         conversions.report(pairs, 3, "ramp")
 
 
-def plates(samples, held, residue, strobes=10):
-    """Plate record: 0.5 ns steps, strobes every clock from half a clock after each sample; the plates
-    sit at held until the first strobe, at residue before the last, and are kicked by 50 mV at each strobe."""
+def plates(samples, held, residue, strobes=10, common=None):
+    """Plate record: 0.1 ns steps, strobes every clock from half a clock after each sample; the plates
+    sit at held until the first strobe, at residue before the last, and are kicked by 50 mV at each strobe.
+    common[k][j], where given, is the common mode from strobe j - 1 to strobe j of conversion k (0.5 V
+    elsewhere), and each strobe kicks it by 20 mV."""
     clock = 38.46e-9
     time = np.arange(0, samples[-1] + 500e-9, 0.1e-9)
     table = np.zeros((time.size, 4))
     table[:, conversions.TIME] = time
     difference = np.zeros_like(time)
-    for at, first, last in zip(samples, held, residue):
+    middle = np.full_like(time, 0.5)
+    for number, (at, first, last) in enumerate(zip(samples, held, residue)):
         difference[time > at] = first
         for index in range(strobes):
             edge = at + clock / 2 + index * clock
             table[(time >= edge) & (time < edge + clock / 2), conversions.CLOCK] = VDD
             if index == strobes - 1:
                 difference[(time > edge - 10e-9) & (time < edge)] = last
+            if common is not None:
+                middle[(time > edge - clock) & (time < edge)] = common[number][index]
             difference[(time >= edge) & (time < edge + 3e-9)] += 0.05
-    table[:, conversions.TOPP] = 0.5 + difference / 2
-    table[:, conversions.TOPN] = 0.5 - difference / 2
+        if common is not None:
+            for index in range(strobes):
+                edge = at + clock / 2 + index * clock
+                middle[(time >= edge) & (time < edge + 3e-9)] += 0.02
+    table[:, conversions.TOPP] = middle + difference / 2
+    table[:, conversions.TOPN] = middle - difference / 2
     return table
 
 
@@ -107,3 +116,27 @@ def test_plates_with_a_strobe_missing_fail():
         conversions.plate_readings(plates(samples, [0.3, -0.7], [0.0, 0.0], strobes=9), samples, VDD)
     with pytest.raises(ValueError, match="not in order"):
         conversions.plate_readings(plates(samples, [0.3, -0.7], [0.0, 0.0]), samples[::-1], VDD)
+
+
+def test_drift_counts_the_strobes_from_the_sixth_on():
+    samples = [100e-9, 600e-9]
+    # conversion 1 moves 3 mV in its first five strobes, which a correct circuit does, then 0.2 mV;
+    # conversion 2 falls 0.5 mV from the sixth strobe to the ninth and is back at the tenth
+    first = [0.503, 0.502, 0.501, 0.5005, 0.5, 0.5, 0.5001, 0.5002, 0.5001, 0.5002]
+    second = [0.5] * 5 + [0.5004, 0.5002, 0.5, 0.4999, 0.5003]
+    for order in ([first, second], [second, first]):
+        record = plates(samples, [0.3, -0.7], [1e-3, -2e-3], common=order)
+        assert conversions.top_plate_drift_v(record, samples, VDD) == pytest.approx(0.5e-3, abs=1e-9)
+
+
+def test_drift_of_plates_that_hold_is_zero():
+    samples = [100e-9, 600e-9]
+    steady = [[0.49] * 10, [0.51] * 10]
+    record = plates(samples, [0.3, -0.7], [1e-3, -2e-3], common=steady)
+    assert conversions.top_plate_drift_v(record, samples, VDD) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_drift_with_a_strobe_missing_fails():
+    samples = [100e-9, 600e-9]
+    with pytest.raises(ValueError, match="9 strobes"):
+        conversions.top_plate_drift_v(plates(samples, [0.3, -0.7], [0.0, 0.0], strobes=9), samples, VDD)
