@@ -1,9 +1,11 @@
 * array_weights: the array alone, each capacitor's share of its top plate from a bottom-plate step
 .include $ROOT/benches/bench_env.sp
 
-* Capacitor k steps from 0 to vref at first + (8 - k) * step on both halves, largest first. The top
-* plates float on 1 Gohm to vcm, which holds them for milliseconds. With loads=1 the sampling switches
-* (in hold) and the comparator (in reset) load the top plates as in a conversion.
+* Capacitor k steps at first + (8 - k) * step, largest first, its P bottom plate from vcm to vrefp and
+* its N bottom plate from vcm to avss. The top plates part about vcm as in a conversion, so their
+* nonlinear load is read over the voltages that a conversion sees, not a common mode that climbs to
+* 1.46 V. The top plates float on 1 Gohm to vcm, which holds them for milliseconds. With loads=1 the
+* sampling switches (in hold) and the comparator (in reset) load the top plates as in a conversion.
 .param loads=1
 .param first=5n
 .param step=10n
@@ -24,15 +26,24 @@ vclk cmp_clk 0 0
 xcomparator topp topn cmp_clk dec avdd 0 comparator
 .endif
 
-vstep8 step8 0 pwl(0 0 {first+0*step} 0 {first+0*step+0.3n} {vref})
-vstep7 step7 0 pwl(0 0 {first+1*step} 0 {first+1*step+0.3n} {vref})
-vstep6 step6 0 pwl(0 0 {first+2*step} 0 {first+2*step+0.3n} {vref})
-vstep5 step5 0 pwl(0 0 {first+3*step} 0 {first+3*step+0.3n} {vref})
-vstep4 step4 0 pwl(0 0 {first+4*step} 0 {first+4*step+0.3n} {vref})
-vstep3 step3 0 pwl(0 0 {first+5*step} 0 {first+5*step+0.3n} {vref})
-vstep2 step2 0 pwl(0 0 {first+6*step} 0 {first+6*step+0.3n} {vref})
-vstep1 step1 0 pwl(0 0 {first+7*step} 0 {first+7*step+0.3n} {vref})
-vstep0 step0 0 pwl(0 0 {first+8*step} 0 {first+8*step+0.3n} {vref})
+vstep8 step8 0 pwl(0 {vcm} {first+0*step} {vcm} {first+0*step+0.3n} {vref})
+vstep7 step7 0 pwl(0 {vcm} {first+1*step} {vcm} {first+1*step+0.3n} {vref})
+vstep6 step6 0 pwl(0 {vcm} {first+2*step} {vcm} {first+2*step+0.3n} {vref})
+vstep5 step5 0 pwl(0 {vcm} {first+3*step} {vcm} {first+3*step+0.3n} {vref})
+vstep4 step4 0 pwl(0 {vcm} {first+4*step} {vcm} {first+4*step+0.3n} {vref})
+vstep3 step3 0 pwl(0 {vcm} {first+5*step} {vcm} {first+5*step+0.3n} {vref})
+vstep2 step2 0 pwl(0 {vcm} {first+6*step} {vcm} {first+6*step+0.3n} {vref})
+vstep1 step1 0 pwl(0 {vcm} {first+7*step} {vcm} {first+7*step+0.3n} {vref})
+vstep0 step0 0 pwl(0 {vcm} {first+8*step} {vcm} {first+8*step+0.3n} {vref})
+vstepn8 stepn8 0 pwl(0 {vcm} {first+0*step} {vcm} {first+0*step+0.3n} 0)
+vstepn7 stepn7 0 pwl(0 {vcm} {first+1*step} {vcm} {first+1*step+0.3n} 0)
+vstepn6 stepn6 0 pwl(0 {vcm} {first+2*step} {vcm} {first+2*step+0.3n} 0)
+vstepn5 stepn5 0 pwl(0 {vcm} {first+3*step} {vcm} {first+3*step+0.3n} 0)
+vstepn4 stepn4 0 pwl(0 {vcm} {first+4*step} {vcm} {first+4*step+0.3n} 0)
+vstepn3 stepn3 0 pwl(0 {vcm} {first+5*step} {vcm} {first+5*step+0.3n} 0)
+vstepn2 stepn2 0 pwl(0 {vcm} {first+6*step} {vcm} {first+6*step+0.3n} 0)
+vstepn1 stepn1 0 pwl(0 {vcm} {first+7*step} {vcm} {first+7*step+0.3n} 0)
+vstepn0 stepn0 0 pwl(0 {vcm} {first+8*step} {vcm} {first+8*step+0.3n} 0)
 xbp8 bp8 step8 logic_drive
 xbp7 bp7 step7 logic_drive
 xbp6 bp6 step6 logic_drive
@@ -42,15 +53,15 @@ xbp3 bp3 step3 logic_drive
 xbp2 bp2 step2 logic_drive
 xbp1 bp1 step1 logic_drive
 xbp0 bp0 step0 logic_drive
-xbn8 bn8 step8 logic_drive
-xbn7 bn7 step7 logic_drive
-xbn6 bn6 step6 logic_drive
-xbn5 bn5 step5 logic_drive
-xbn4 bn4 step4 logic_drive
-xbn3 bn3 step3 logic_drive
-xbn2 bn2 step2 logic_drive
-xbn1 bn1 step1 logic_drive
-xbn0 bn0 step0 logic_drive
+xbn8 bn8 stepn8 logic_drive
+xbn7 bn7 stepn7 logic_drive
+xbn6 bn6 stepn6 logic_drive
+xbn5 bn5 stepn5 logic_drive
+xbn4 bn4 stepn4 logic_drive
+xbn3 bn3 stepn3 logic_drive
+xbn2 bn2 stepn2 logic_drive
+xbn1 bn1 stepn1 logic_drive
+xbn0 bn0 stepn0 logic_drive
 
 * one unit alone, for its capacitance at the corner: 1 V/ns through it
 vunit unit_drive 0 pwl(0 0 1n 0 2n 1)

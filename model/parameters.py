@@ -85,10 +85,12 @@ class Corner:
 # array
 
 def array_steps(corner, loads, header=None, name="array_weights"):
-    """Each side's top-plate steps in V for a vref step of each bottom plate, and the unit capacitance."""
+    """Each side's top-plate steps in V as each capacitor's bottom plates leave vcm, P to vrefp and N to
+    avss, and the unit capacitance."""
     text = corner.run("array_weights", name, header=header, loads=loads)
     try:
-        by_side = dac.steps(corner.record("array_weights.txt", 12), corner.vref / 2, signs=(1, 1))
+        # the P controls rise from vcm to vref, so they are timed midway
+        by_side = dac.steps(corner.record("array_weights.txt", 12), 0.75 * corner.vref, signs=(1, -1))
     except ValueError as error:
         raise runs.RunError(f"array_weights: {error}") from None
     return by_side, runs.measured(text, "unit_cap_f")
@@ -97,13 +99,15 @@ def array_steps(corner, loads, header=None, name="array_weights"):
 def array(corner):
     """Bit weights of the two halves together and the top-plate parasitic, both in unit capacitors.
 
-    A vref step of capacitor k moves its top plate by vref * w_k / C_t, where C_t holds every
-    capacitor, the dummy and the parasitic, so the steps give C_t once the weights sum to 511.
+    A bottom plate that moves from vcm to a reference moves its top plate by vref / 2 * w_k / C_t,
+    where C_t holds every capacitor, the dummy and the parasitic, so the steps give C_t once the
+    weights sum to 511. The plates part about vcm over the whole range, so C_t is the parasitic
+    averaged from vcm to full scale, which sets the converter's gain.
     """
     by_side, unit_f = array_steps(corner, loads=1)
     mean_steps = by_side.mean(axis=0)
     weights = dac.normalised_weights(mean_steps)
-    total = dac.UNITS.sum() * corner.vref / mean_steps.sum()
+    total = dac.UNITS.sum() * corner.vref / 2 / mean_steps.sum()
     return weights, total - dac.UNITS.sum() - 1.0, unit_f
 
 

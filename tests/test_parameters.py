@@ -165,3 +165,25 @@ def test_each_corner_makes_its_own_run(tmp_path):
     third, _ = parameters.array_steps(other, loads=0, header=runs.mismatch_header(other.header, other.folder, 2))
     assert not np.array_equal(first, third)
 
+
+
+def test_array_reads_weights_and_parasitic_from_plates_that_part_about_vcm(tmp_path):
+    weights = 2.0 ** np.arange(9)
+    weights[8], weights[7] = 255.9, 128.1
+    total, first, step = 532.0, 5e-9, 10e-9
+    time = np.arange(0, first + 9 * step, 0.05e-9)
+    rows = np.zeros((time.size, 12))
+    rows[:, 0] = time
+    moved = np.zeros_like(time)
+    for column, capacitor in enumerate(range(8, -1, -1)):
+        edge = first + column * step
+        rows[:, 3 + column] = np.interp(time, [edge, edge + 0.3e-9], [0.5, 1.0])
+        moved += np.interp(time, [edge, edge + 0.3e-9], [0.0, 0.5 * weights[capacitor] / total])
+    rows[:, 1] = 0.5 + moved
+    rows[:, 2] = 0.5 - moved
+    text = "".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in rows)
+    corner = fake(tmp_path, log="unit_cap_f = 4.1e-15\n", files=[("array_weights.txt", text)])
+    measured, parasitic, unit_f = parameters.array(corner)
+    assert measured == pytest.approx(weights, abs=1e-6)
+    assert parasitic == pytest.approx(total - 512.0, abs=1e-4)
+    assert unit_f == pytest.approx(4.1e-15)
