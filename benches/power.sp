@@ -38,13 +38,19 @@ cd1 dout1 0 10f
 cd0 dout0 0 10f
 cdv dvalid 0 10f
 
-.option method=gear reltol=1e-4 abstol=1e-9 gmin=1e-10 itl4=100 rshunt=1e10 klu
+* Start from uic with the rails' board and pin nodes at their levels, as the ramp does. A gmin or
+* shunt large enough for an operating point drains the top plates through the array's internal nodes.
+.ic v(xavdd.board)={vdd} v(xavdd.bond)={vdd} v(xavdd.sense)={vdd} v(avdd)={vdd}
+.ic v(xdvdd.board)={vdd} v(xdvdd.bond)={vdd} v(xdvdd.sense)={vdd} v(dvdd)={vdd}
+.ic v(xvrefp.board)={vref} v(xvrefp.bond)={vref} v(xvrefp.sense)={vref} v(vrefp)={vref}
+.ic v(xvcm.board)={vcm} v(xvcm.bond)={vcm} v(xvcm.sense)={vcm} v(vcm)={vcm}
+.option method=gear reltol=1e-4 abstol=1e-9 itl4=100 klu
 .control
 set num_threads=1
 save inp_source inn_source dvalid xadc.track xadc.cmp_clk dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 + avdd dvdd xavdd.source xdvdd.source xvrefp.source xvcm.source
 + v.xavdd.vsense#branch v.xdvdd.vsense#branch v.xvrefp.vsense#branch v.xvcm.vsense#branch
-tran 1n 2.12u
+tran 1n 2.12u uic
 rusage totalcputime
 
 * power over conversions 2 to 4, from the rise of track for conversion 2
