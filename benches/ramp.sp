@@ -95,7 +95,9 @@ xblo0 lo0 lo0_q dvdd 0 sg13g2_buf_1
 set num_threads=1
 save inp_source inn_source dvalid track dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 cmp_clk xcore.topp xcore.topn
 run
-linearize inp_source inn_source track dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 cmp_clk xcore.topp xcore.topn
+
+* The records keep the simulator's own timepoints. Resampled on a 1 ns grid, a track edge that falls
+* within one grid step reads up to 0.25 ns off, which moves a near-Nyquist input by about 0.7 LSB.
 set wr_singlescale
 wrdata ramp.txt inp_source inn_source track dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 wrdata plates.txt cmp_clk xcore.topp xcore.topn

@@ -16,6 +16,7 @@
 vtimes_first first_read 0 {first_edge+period+clock/2}
 vtimes_period period_time 0 {period}
 vcount sample_count 0 {samples}
+vlevel track_level 0 {vdd/2}
 
 * board supplies and references
 xavdd avdd board_rail level={vdd}
@@ -45,30 +46,44 @@ xarray topp topn bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn8 bn7 bn6 bn5 bn4 bn3 bn2
 xcomparator topp topn avss dec avdd avss comparator
 xwdec dec avss cparasitic c=6f
 
-* Drivers start with every pair moved, so that their vcm boosts are charged as in operation, and
-* return to vcm 10 ns in. From then on they hold vcm, and pair 5 is released while tracking.
-vinit_source init_source 0 pwl(0 {vdd} 10n {vdd} 10.3n 0)
-xinit init init_source logic_drive
-xwinit init avss cparasitic c=12f
-xdriver8 init avss avss bp8 bn8 vrefp vcm avdd avss dac_driver weight=256
-xdriver7 init avss avss bp7 bn7 vrefp vcm avdd avss dac_driver weight=128
-xdriver6 init avss avss bp6 bn6 vrefp vcm avdd avss dac_driver weight=64
-xdriver5 init avss track bp5 bn5 vrefp vcm avdd avss dac_driver weight=32
-xdriver4 init avss avss bp4 bn4 vrefp vcm avdd avss dac_driver weight=16
-xdriver3 init avss avss bp3 bn3 vrefp vcm avdd avss dac_driver weight=8
-xdriver2 init avss avss bp2 bn2 vrefp vcm avdd avss dac_driver weight=4
-xdriver1 init avss avss bp1 bn1 vrefp vcm avdd avss dac_driver weight=2
-xdriver0 init avss avss bp0 bn0 vrefp vcm avdd avss dac_driver weight=1
+* The pairs move as a conversion moves them: one clock after each sampling edge every pair leaves
+* vcm in the direction that brings the top plates together (the sign of the tone at that edge), and
+* all return as track rises. With the pairs held at vcm for the whole run, the held samples at
+* fast_hot read about 4 dB more third harmonic than the converter's own.
+.param edge=0.3n
+vwindow window 0 pulse(0 {vdd} {first_edge+clock} {edge} {edge} {period-track_high-clock-edge} {period})
+.func sampled(t) {first_edge + floor((t - first_edge)/period)*period}
+bmove_hi hi_source 0 v=v(window)*(sin(2*pi*tone*sampled(time)) < 0 ? 1 : 0)
+bmove_lo lo_source 0 v=v(window)*(sin(2*pi*tone*sampled(time)) > 0 ? 1 : 0)
+xmove_hi move_hi hi_source logic_drive
+xmove_lo move_lo lo_source logic_drive
+xwmove_hi move_hi avss cparasitic c=12f
+xwmove_lo move_lo avss cparasitic c=12f
+xdriver8 move_hi move_lo avss bp8 bn8 vrefp vcm avdd avss dac_driver weight=256
+xdriver7 move_hi move_lo avss bp7 bn7 vrefp vcm avdd avss dac_driver weight=128
+xdriver6 move_hi move_lo avss bp6 bn6 vrefp vcm avdd avss dac_driver weight=64
+xdriver5 move_hi move_lo track bp5 bn5 vrefp vcm avdd avss dac_driver weight=32
+xdriver4 move_hi move_lo avss bp4 bn4 vrefp vcm avdd avss dac_driver weight=16
+xdriver3 move_hi move_lo avss bp3 bn3 vrefp vcm avdd avss dac_driver weight=8
+xdriver2 move_hi move_lo avss bp2 bn2 vrefp vcm avdd avss dac_driver weight=4
+xdriver1 move_hi move_lo avss bp1 bn1 vrefp vcm avdd avss dac_driver weight=2
+xdriver0 move_hi move_lo avss bp0 bn0 vrefp vcm avdd avss dac_driver weight=1
 
 * The top plates, the boost wells and the comparator's tail float in hold, and the operating point
 * fails gmin and source stepping even with .nodeset on them. A 1 Tohm shunt on every node gives them
-* a path, leaks under 1.3 pA, and moves no kept sample by more than 0.003 LSB at typical.
+* a path. Each array half hangs 512 internal nodes on its top plate, so a plate sees about 2 Gohm,
+* which drains a held sample by about 2 uV (0.001 LSB) over the 19 ns to its read.
 .option method=gear reltol=1e-4 rshunt=1e12
 .tran 0.1n {stop} 0 1n
 .control
 set num_threads=1
-save topp topn first_read period_time sample_count
+save topp topn track first_read period_time sample_count track_level
 run
+
+* the first kept sampling instant, timed as the ramp times its own
+let half = v(track_level)[0]
+meas tran track_fall when v(track)=$&half fall=2
+
 let first_read = v(first_read)[0]
 let period = v(period_time)[0]
 let samples = floor(v(sample_count)[0] + 0.5)

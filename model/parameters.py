@@ -21,7 +21,6 @@ HOLD_READS_S = (20e-9, 30e-9)  # after the return, late enough for the plates at
 SAMPLER_SAMPLES = 16
 SAMPLER_CYCLES = 7
 SAMPLER_PERIOD_S = 13 * CLOCK_S
-SAMPLER_EDGE_S = 0.15e-9  # middle of the track fall
 
 # comparator trip search: 16 strobes over 32 mV, then 0.5 mV a strobe
 OFFSET_SEARCH = {"span": "32m", "strobes": 16}
@@ -85,12 +84,11 @@ class Corner:
 # array
 
 def array_steps(corner, loads, header=None, name="array_weights"):
-    """Each side's top-plate steps in V as each capacitor's bottom plates leave vcm, P to vrefp and N to
-    avss, and the unit capacitance."""
+    """Each side's top-plate steps in V as each capacitor's bottom plates leave vcm, P for avss and N for
+    vrefp, from a full-scale sample towards vcm, and the unit capacitance."""
     text = corner.run("array_weights", name, header=header, loads=loads)
     try:
-        # the P controls rise from vcm to vref, so they are timed midway
-        by_side = dac.steps(corner.record("array_weights.txt", 12), 0.75 * corner.vref, signs=(1, -1))
+        by_side = dac.steps(corner.record("array_weights.txt", 12), corner.vref / 2, signs=(-1, 1))
     except ValueError as error:
         raise runs.RunError(f"array_weights: {error}") from None
     return by_side, runs.measured(text, "unit_cap_f")
@@ -101,8 +99,8 @@ def array(corner):
 
     A bottom plate that moves from vcm to a reference moves its top plate by vref / 2 * w_k / C_t,
     where C_t holds every capacitor, the dummy and the parasitic, so the steps give C_t once the
-    weights sum to 511. The plates part about vcm over the whole range, so C_t is the parasitic
-    averaged from vcm to full scale, which sets the converter's gain.
+    weights sum to 511. The plates come in from full scale, so C_t is the parasitic averaged from
+    full scale to vcm, which sets the converter's gain.
     """
     by_side, unit_f = array_steps(corner, loads=1)
     mean_steps = by_side.mean(axis=0)
@@ -134,12 +132,13 @@ def array_mismatch(corner, seeds):
 
 def held_samples(corner):
     """Sampling instants and held differential top-plate voltages of the sampler run."""
-    corner.run("sampler", "sampler", kit=True, drop=[".include sg13g2_stdcell.spice"], samples=SAMPLER_SAMPLES,
-               cycles=SAMPLER_CYCLES)
+    text = corner.run("sampler", "sampler", kit=True, drop=[".include sg13g2_stdcell.spice"], samples=SAMPLER_SAMPLES,
+                      cycles=SAMPLER_CYCLES)
     record = corner.record("sampler.txt", 2)
     if len(record) != SAMPLER_SAMPLES:
         raise runs.RunError(f"sampler.txt holds {len(record)} samples, {SAMPLER_SAMPLES} wanted")
-    return record[:, 0] - CLOCK_S / 2 + SAMPLER_EDGE_S, record[:, 1]
+    # Each sample is read a fixed time after its own track edge, and the edges come a period apart.
+    return record[:, 0] - record[0, 0] + runs.measured(text, "track_fall"), record[:, 1]
 
 
 def sampling(instants, held, charge_gain, vref):

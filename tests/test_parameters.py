@@ -167,7 +167,7 @@ def test_each_corner_makes_its_own_run(tmp_path):
 
 
 
-def test_array_reads_weights_and_parasitic_from_plates_that_part_about_vcm(tmp_path):
+def test_array_reads_weights_and_parasitic_from_plates_that_converge_on_vcm(tmp_path):
     weights = 2.0 ** np.arange(9)
     weights[8], weights[7] = 255.9, 128.1
     total, first, step = 532.0, 5e-9, 10e-9
@@ -177,10 +177,11 @@ def test_array_reads_weights_and_parasitic_from_plates_that_part_about_vcm(tmp_p
     moved = np.zeros_like(time)
     for column, capacitor in enumerate(range(8, -1, -1)):
         edge = first + column * step
-        rows[:, 3 + column] = np.interp(time, [edge, edge + 0.3e-9], [0.5, 1.0])
+        rows[:, 3 + column] = np.interp(time, [edge, edge + 0.3e-9], [0.0, 1.0])
         moved += np.interp(time, [edge, edge + 0.3e-9], [0.0, 0.5 * weights[capacitor] / total])
-    rows[:, 1] = 0.5 + moved
-    rows[:, 2] = 0.5 - moved
+    held = 0.5 * (511 - 32) / total
+    rows[:, 1] = 0.5 + held - moved
+    rows[:, 2] = 0.5 - held + moved
     text = "".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in rows)
     corner = fake(tmp_path, log="unit_cap_f = 4.1e-15\n", files=[("array_weights.txt", text)])
     measured, parasitic, unit_f = parameters.array(corner)
