@@ -72,13 +72,16 @@ Newton failure on clock edges
    The logic alone on an ideal supply ran 650 ns without failing. The combination in the ramp and power
    benches (``reltol=1e-4``, ``abstol=1e-9``, ``gmin=1e-10``, ``itl4=100``, ``rshunt=1e10``, KLU and a
    1 ns maximum step) is the first that ran the ramp through at typical. The cause inside the device
-   models is not found, and the ramp at the other corners may still stop this way (see the pending list).
+   models is not found. The decks later dropped ``gmin`` and ``rshunt``, which drained the top plates,
+   and run at every corner from a ``uic`` start.
    With a clock period of 38.4615 ns the stop was always exactly on the seventh rising edge, so the
    benches that run the logic use 38.46 ns (26.001 MHz).
 
 Operating point of the whole converter
-   The operating point of the whole converter does not converge directly. ngspice gets there by source
-   stepping after gmin stepping fails, which takes about 90 s of CPU at typical.
+   The operating point of the whole converter does not converge directly. ngspice got there by source
+   stepping after gmin stepping failed, which took about 90 s of CPU at typical, and only with the
+   leaking options. The whole-converter decks now skip it (see "Top plates drained by the solver
+   options").
 
 Settle and sampler run times
    The settle bench first ran with a 20 ps maximum step and took about 10 minutes at typical, against a
@@ -121,26 +124,30 @@ CPU time from ngspice
    ngspice 45's ``rusage`` prints elapsed time, not CPU time, on this build. The ramp command reads the
    CPU time of its finished ngspice runs from the operating system instead.
 
-Third harmonic made in the conversion
-   The ramp command's tone at typical (875 kHz, 16 conversions, commit ad994c5) held its samples at
-   -78.5 dBc of THD, but the unquantized codes rebuilt from the residue came out at -63.5 dBc, a clean
-   third order of -2.6e-3 per V^2 of the held top-plate voltage (0.026 LSB rms left after a cubic fit).
-   Reading the top plates before every strobe showed where it is made: the step of capacitor 8 is
-   0.36 LSB larger at ±0.96 V than near zero, and the steps of capacitors 7 and 6 follow where the
-   plates stand when they switch. Scratch runs of the whole converter ruled out three causes, each
-   with the same third order: the input held flat through each conversion (-2.65e-3), the
-   comparator's tail held at avss in reset (-2.45e-3), and the deck without ``rshunt`` (-2.64e-3,
-   after which slow_cold stopped, so the option stays). The conversion bench of DC levels with forced
-   decisions, started from an operating point, showed none of it with ngspice's plain options and
-   all of it with the whole-converter decks' options. ``rshunt`` alone brings it in there, while 10
-   Gohm on every internal node of the comparator alone brings in a fifth of it, and on every internal
-   node of the switches or of the drivers none (scratch runs at 0.16 and 0.96 V). The kit devices'
-   internal noise nodes sit at 0 V with and without ``rshunt``. So the conversion's third order
-   depends on where some high-impedance node stands, which an operating point and the running
-   converter set differently, and that node lies outside the blocks' own internal nodes. That bench with the whole-converter options still gave a transfer of another
-   shape than the tone's (+6.5e-4 per V^2 at typical with capacitor 8's step fitted out), so it cannot
-   stand as the model's block run for the term, and the model does not carry it yet. The node is not
-   found. The conversion bench was a scratch deck (commit e9d4c84) and is not kept.
+Top plates drained by the solver options
+   The ramp command's tone held its samples at -81 dBc of THD at typical, but the unquantized codes
+   rebuilt from the residue read -63.9 dBc, a third order of about -2.6e-3 per V^2 at every corner.
+   The top plates' common mode, read before each strobe, fell 0.40 mV a clock in every conversion.
+   The cause was the decks' ``gmin=1e-10`` and ``rshunt=1e10``: every cap_cmim unit adds a node behind
+   its series resistor, so the shunts put about 20 Mohm on each top plate, and the two plates of a
+   full-scale sample drained at different rates in the first DAC cycles. Without the options the
+   operating point fails, so the ramp and power decks now start from ``uic`` with only the rails'
+   board, bond, sense and pin nodes at their levels, and the chip powers up inside the 40 ns reset.
+   The project row top_plate_drift holds the plates. On the clean start the common mode moves at most
+   0.008 mV from the sixth strobe to the last at typical (``signoff sim`` ramp at typical, commit
+   f901d86), the tone's converted THD is -73.9 dBc, and the power deck's code error falls from 0.29 to
+   0.04 LSB. The leak also hid a 2-code gain error of the model on the ramp (see Model).
+
+Sampling instants on a 1 ns grid
+   With the clean start the model differed from the transistors by 0.20 LSB rms on the tone at typical,
+   and its own inputs, read at the measured sampling instants, already showed -72 dBc of harmonics. The
+   ramp deck resampled its records on a 1 ns grid, on which a track edge that falls within one step
+   reads near the middle of that step. The conversion period of 499.98 ns slides the true edge 20 ps a
+   conversion against the grid, so the instants walked up to 0.25 ns off, about 0.7 LSB near Nyquist.
+   The records now keep the simulator's own timepoints (about 6 ps apart at the edge), and the sampler
+   deck times its samples by the same track crossing, so the model's sampling term and the ramp's
+   inputs share one time reference. Rebuilt on exact instants, the same tone record gives 0.010 LSB
+   rms between model and transistors (a scratch fit over the run above).
 
 Mismatch
 --------
@@ -173,7 +180,16 @@ Unit sigma holding the wiring's own errors
    to the MIM alone, with that coupling read from the extracted netlist, the same ten records give
    0.523%, each seed within 0.01 percentage point of the fit to its drawn capacitances. The bench still
    reports the weights as the converter sees them. The rms code error is still read from each seed's own
-   weights (worst 0.089 LSB). The row is open.
+   weights (worst 0.089 LSB).
+
+Ten seeds too few for the unit sigma
+   Ten seeds of nine weights on two sides are few for a window of 20%. Single seeds fit 0.28% to 0.77%,
+   and seeds 11 to 30 average 0.579%. The row now takes the mean over 30 seeds, 0.548% with a standard
+   error of 0.022 percentage points (``signoff sim`` dac_mismatch at typical, 30 samples, on the deck
+   and configuration of commit 764514d). The sign-off runs the bench once at the larger count, so
+   dac_mismatch, which stays at its 10 seeds, is judged on seeds 1 to 10. Of the 30 seeds, seed 13 gives 0.155 LSB rms of code error
+   against that row's 0.12 LSB, with a fitted unit sigma of 0.72% and capacitor 7 of its P side 0.13
+   LSB heavy, and three more give 0.10 to 0.114 LSB. Seed 13 has not been analysed further.
 
 Sampling switch
 ---------------
@@ -494,7 +510,7 @@ Boost handed back to avdd at slow_cold
    the loss is in the other harmonics, which is not analysed yet.
 
 Conversion bench and what it rules out
-   The conversion bench (a scratch deck at commit e9d4c84) converted 13 DC levels over ±0.96 V with the decisions forced to the ideal MCS
+   The conversion bench (a scratch deck, not kept) converted 13 DC levels over ±0.96 V with the decisions forced to the ideal MCS
    sequence and rebuilds each unquantized code from the residue at the last comparison. At typical it
    gives -5.80e-4 per V^2 (HD3 -76.8 dBc at full scale) and at fast_hot -6.34e-4 (-76.0 dBc). Most of
    that is pair 8's weight error (0.08 and 0.11 LSB), a step at mid-scale that a cubic fit over these
@@ -546,6 +562,30 @@ Top-plate parasitic from the array alone
    transistors', about 8 codes at full scale (computed from the two runs). The array_weights deck now holds the switches in hold
    and the comparator in reset on the top plates for the nominal weights, and runs the array alone only
    for the mismatch seeds, where each seed is taken against the same array without mismatch.
+
+Weights read with the common mode climbing
+   On the clean start the model read the ramp's end codes 2 codes inside the transistors' at four
+   corners (1006 against 1008 at +1.0 V at typical). The array_weights deck stepped the P and N bottom
+   plates of each capacitor the same way, so both top plates climbed to about 1.46 V, where the
+   switches' junctions and the comparator's input pair load them otherwise than in a conversion, and
+   the parasitic read 18.8 units at typical. Read with the plates parting about vcm it read 20.2 units,
+   enough to close the gap. Parting them outward still left the lower plate near avss for the later,
+   small steps, and at fast_hot the T switch leaks about 100 nA there, which read capacitor 0 as 0.23
+   units. The deck now lifts the plates to a full-scale sample (about vcm ± 0.45 V, capacitor 5
+   holding no charge) and steps every capacitor towards vcm, largest first, as a conversion does. The
+   smallest steps then come near vcm, and the sum of the steps takes in the plates' load over exactly
+   the voltages that set the converter's gain at full scale.
+
+Sampler pairs held at vcm
+   With the instants and weights mended, the model at fast_hot still read about 0.5 mV more third
+   order in the held samples than the converter (a scratch fit of the tone record at fast_hot). The
+   sampler deck held every pair at vcm for the whole run, after one warm-up move, whereas in a conversion
+   every pair moves after the first decision and returns as track rises. With the pairs moved and
+   returned every period in the direction of that sample's first decision, the sampler's THD at
+   fast_hot went from -71.3 to -75.2 dBc (scratch runs of the deck at fast_hot), against -76.7 dBc for
+   the converter's own held samples, and the fitted third order from -1.06e-3 to -0.69e-3 per V^2.
+   Against the last CI run, slow went from -79.5 to -82.6 dBc and slow_cold from -81.9 to -79.2 dBc,
+   and typical and fast moved by less than 0.5 dB. The deck now moves the pairs so.
 
 Sample count read from a probe voltage
    The sampler deck read its sample count back from a voltage source as 20.99999, and

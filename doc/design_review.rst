@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, and again after the first
 whole converter ran. Each row below is a failing case that held for the plan, with what we changed and
 the run or test that shows it. Rows marked "open" are on the sign-off's pending list. A third round,
-after every locked row had a figure, ran the converter near Nyquist and has its own table below.
+after every locked row had a figure, ran the converter near Nyquist, and a fourth checked the solver
+options of the whole-converter decks. Each has its own table below.
 
 .. list-table::
    :header-rows: 1
@@ -143,10 +144,11 @@ belong to the stretch SFDR are the next work where they are not covered yet.
        reads -79 dBc and the model's SFDR is 69.3 dBc
      - serious
      - The ramp command also converts a tone near Nyquist at typical and fast_hot, and reads the held
-       samples and the unquantized codes. The held samples now meet -76 dBc. The third order is made in
-       the first DAC steps and its node is not found yet, so the model does not carry it (open)
+       samples and the unquantized codes. The held samples meet -76 dBc. The third order that the
+       conversion seemed to add was the decks' solver options draining the top plates (fourth round
+       below)
      - project rows tone_held_thd, tone_converted_thd, tone_model_rms and tone_model_diff; design
-       notes, "Third harmonic made in the conversion"
+       notes, "Top plates drained by the solver options"
    * - The sampler bench samples every 100 ns with its drivers at vcm and an ideal track edge, unlike a
        conversion
      - serious
@@ -206,3 +208,64 @@ belong to the stretch SFDR are the next work where they are not covered yet.
      - moderate
      - The fit subtracts the weights of the same array without mismatch
      - project row dac_unit_sigma
+
+Solver options and the model near Nyquist
+-----------------------------------------
+
+After the near-Nyquist tone ran in CI, the review checked whether the whole-converter decks hold the
+charge that the circuit holds. It saved every bottom plate and the currents into the top plates' pins,
+bisected the solver options on a short bench of the core alone, and then read the revised plan against
+the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With ``gmin=1e-10`` and ``rshunt=1e10`` the top plates' common mode falls about 0.4 mV a clock,
+       since every cap_cmim unit adds a node that the shunt reaches, and the two plates of a full-scale
+       sample lose charge at different rates. This read as HD3 near -64 dBc and as model_agreement of
+       2 LSB at fast_hot
+     - serious
+     - The ramp and power decks start from ``uic`` with only the rails' board and pin nodes at their
+       levels, and carry neither option
+     - project row top_plate_drift at every corner, the tone rows
+   * - A mechanism was hunted in the circuit before the bench was shown to hold the plates' charge
+     - moderate
+     - The ramp reads the top plates' common mode before every strobe, and a figure that moves is first
+       checked against it
+     - top_plate_drift; design notes
+   * - model_agreement, met in every earlier CI run, was put on the pending list
+     - serious
+     - The causes were found and mended in the model's block runs (sampling instants, weights read
+       along a conversion, the sampler's pairs moving as in a conversion), and the row is held
+     - model_agreement at every corner
+   * - The sampler deck's comment gave one node's shunt current, while the array hangs 512 nodes on each
+       plate
+     - moderate
+     - The comment gives the plate's figure, about 2 Gohm and 2 uV over the 19 ns to the read
+     - sampler deck
+   * - A bare ``uic`` would charge the 100 nF board capacitors through 2 ohm for microseconds of
+       transient
+     - serious
+     - ``.ic`` holds the board, bond, sense and pin nodes of the four rails at their levels, so only the
+       chip starts from zero, inside the 40 ns reset
+     - ramp and power CPU time in the README
+   * - The T switch may leak at fast_hot before the first step (estimated 0.38 LSB of compression)
+     - moderate
+     - None beyond the plan. The hold row measures 0.062 LSB of droop at fast_hot on a deck without
+       shunts
+     - hold at fast_hot, tone rows at fast_hot
+   * - A drift read from the first strobe takes in the plates' own move as they converge
+     - moderate
+     - The row reads from the sixth strobe to the last of each kept conversion
+     - top_plate_drift and its pytest case with a known answer
+   * - The rule on shunts covered only the whole-converter decks
+     - moderate
+     - Every deck that holds a top plate carries the kit's default gmin and no rshunt, except the
+       sampler's 1e12, whose effect is given beside it
+     - option lines of the decks, hold row
+

@@ -131,6 +131,13 @@ and rebuilds each conversion's unquantized code from decisions 9 to 1 with nomin
 residue in steps of capacitor 0. It prints the THD of the held samples and of the unquantized codes,
 and compares the unquantized codes with the model's over the same sampled inputs and slopes.
 
+Neither deck carries a large gmin or rshunt. Each cap_cmim unit adds a node behind its series
+resistor, so a shunt on every node hangs 512 of them on a top plate (1e10 ohm a node is about 20 Mohm
+a plate) and drains the held sample. The whole converter has no operating point without them, so both
+decks start from `uic` with the board, bond, sense and pin nodes of the four rails at their levels,
+and the chip powers up from zero inside the 40 ns reset. The ramp reads the top plates' common mode
+before every strobe and holds its move from the sixth strobe to the last at 0.05 LSB (top_plate_drift).
+
 The power bench keeps the whole logic as transistors at typical, because the logic draws two thirds of
 the power. It converts three codes after the discarded one, reads the pin currents after the bond
 wires over those three conversions, and prints their code error and the avdd and dvdd deviation at
@@ -154,11 +161,11 @@ run it needs. The sampling term is fitted to the sampler bench as it samples, 16
 tone at the converter's own 500 ns period. The datasheet (`doc/datasheet.rst`) lists each mechanism
 and the run that sets it.
 
-The model does not yet carry the third order that the transistors make in the first DAC steps (about
--2.6e-3 per V^2 of the held top-plate voltage, HD3 near -64 dBc on the tone at typical). Its SNDR and
-SFDR rows are therefore optimistic near Nyquist by about that harmonic, and the tone's rows and
-model_agreement at fast_hot are on the pending list (see the design notes, "Third harmonic made in
-the conversion").
+The model's weights and top-plate parasitic come from the array with the switches and the comparator
+on it, stepped as a full-scale conversion steps it: the plates start about vcm ± 0.45 V and every
+capacitor moves them towards vcm, largest first, so the parasitic is the one that sets the gain at
+full scale. The sampler's pairs move after each sample and return as track rises, as in a conversion,
+and both the sampler and the ramp time a sample by the track edge, on the simulator's own timepoints.
 
 ## Logic
 
