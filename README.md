@@ -198,17 +198,17 @@ the rows' length; the two overlap.
 
 ## What is not built or not met
 
-- Near Nyquist the converter makes a third order of about -2.6e-3 per V^2 of the held top-plate
-  voltage in its first DAC steps (HD3 near -64 dBc on the tone), which the model does not carry yet.
-  Its source is not found (design notes, "Third harmonic made in the conversion"). The tone's rows
-  tone_converted_thd, tone_model_rms and tone_model_diff, and model_agreement at fast_hot, are open
-  with their figures in `signoff/pending`, and the model's SNDR and SFDR rows are optimistic near
-  Nyquist by about that harmonic.
-- Not met, with their best figures and reasons in `signoff/pending`: sampler_margin (-71.3 dBc at
-  fast_hot against -76 dBc), dac_unit_sigma (0.485%), and the four stress and junction rows at fast
-  (switch_stress 1.335 V, switch_junction 0.082 V, driver_stress 1.353 V, driver_junction 0.166 V),
-  each with three attempts recorded in `signoff/attempts` as out_of_reach. The avdd pin itself rings
-  to 1.325 V at fast.
+- tone_converted_thd is open, with its figures in `signoff/pending`. At typical the extracted array's
+  systematic weights set it (the model reads the same harmonic with the measured weights and none with
+  nominal ones), and at fast_hot the sampler's own held term. Making the weights nominal in layout is
+  the next work.
+- Not met, with their best figures and reasons in `signoff/pending`: sampler_margin at fast_hot
+  (against -76 dBc), and the four stress and junction rows at fast (switch_stress 1.335 V,
+  switch_junction 0.082 V, driver_stress 1.353 V, driver_junction 0.166 V), each with three attempts
+  recorded in `signoff/attempts` as out_of_reach. The avdd pin itself rings to 1.325 V at fast.
+- dac_mismatch is judged on seeds 1 to 10, as before. The bench now runs 30 seeds for the unit sigma,
+  and seed 13 of those gives 0.155 LSB rms against that row's 0.12 LSB (design notes, "Ten seeds too
+  few for the unit sigma").
 - No block but the array is drawn; the switch, drivers, comparator and decap are simulated from their
   netlists.
 - The logic testbench does not catch a reset synchroniser cut to one flip-flop: it asks only that
