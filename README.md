@@ -102,10 +102,13 @@ make plots RUN="..."                                       # datasheet plots and
 ```
 
 `make ramp` synthesises the logic, compiles it for co-simulation, draws the array and runs the ramp
-bench at typical. Its longest run, the tone beside the ramp, took 988 s of CPU when this command ran
-on a fresh clone with an empty HOME (commit ad994c5). It prints each code with its sampled input, the largest
-code error after a best-fit gain and offset, and the tone's figures, and judges the rows of the ramp
-bench. Like `signoff sim`, it exits non-zero while a row is missed. `make test` is what CI runs
+bench at typical. It prints each code with its sampled input, the largest code error after a best-fit
+gain and offset, the top plates' drift and the tone's figures, and judges the rows of the ramp bench.
+Like `signoff sim`, it exits non-zero on any missed row, pending or not. On a fresh clone of commit
+b28fdc1 with an empty HOME it met every row of the ramp at typical but tone_converted_thd (-73.87 dBc
+against -76 dBc, open), and so ended with make's error on that row. Its longest run, the tone beside
+the ramp, took 1,020 s of CPU there, the ramp's transient 424 s and the model's block runs 331 s.
+`make test` is what CI runs
 (`.ci/run` installs the packages first). `make plots` reads the run folders that the last
 `signoff run signoff/sar_adc.toml` left in `build/signoff/sar_adc/spec` and writes the datasheet's
 plots, `doc/results.rst` and `doc/transfer.rst`. RUN names that run in the tables.
