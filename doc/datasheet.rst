@@ -199,7 +199,10 @@ How each figure is made:
   transistors with its logic in co-simulation, from reset, six codes after the discarded first one
   on a differential ramp from -1.0 to +1.0 V, with the extracted array. The same command then runs
   the model with its noise terms off over the same sampled inputs and prints the largest code
-  difference.
+  difference. The ramp and power decks start from ``uic`` with the rails' board and pin nodes at
+  their levels and carry no large gmin or rshunt, which would drain the top plates through the
+  array's internal nodes. The ramp holds the top plates' common mode from the sixth strobe to the
+  last of each conversion to 0.05 LSB (project row top_plate_drift, at most 0.007 LSB in this run).
 - sndr, sfdr, dnl and inl come from the model (below), worst of 40 mismatch seeds. SNDR and SFDR use
   a coherent 2.0 Vpp tone at 995.1 kHz (bin 1019 of 2048 at 2 MS/s), and DNL and INL the histogram
   of a slow ramp 5% past both ends of the code range.
@@ -216,14 +219,13 @@ How each figure is made:
 Known limitations
 -----------------
 
-Near Nyquist the converter makes a third harmonic in its first DAC steps that the model does not
-carry yet. In the sign-off run of the results table, on a coherent 875 kHz tone at 0.98 of full
-scale, the whole converter's held samples (transistors, extracted array) read
--81.0 dBc of THD at typical and -76.7 dBc at fast_hot, but its unquantized codes read -63.9 and
--63.2 dBc, a third order of about -2.6e-3 per V^2 of the held top-plate voltage. The model's SNDR and
-SFDR in the results table leave that harmonic out, so near Nyquist they are optimistic by about that
-much. The same term puts the model two codes from the transistors at full scale at fast_hot
-(model_agreement). Its source is not found yet; the design notes list what was ruled out.
+On the near-Nyquist tone (875 kHz at 0.98 of full scale, 16 conversions) the whole converter's held
+samples read -81.1 dBc of THD at typical and -76.7 dBc at fast_hot, and its unquantized codes -73.9
+and -75.9 dBc (transistors, extracted array). At typical the extracted array's systematic weights add
+the difference: the model over the same inputs reads -73.0 dBc with the measured weights and -80.0 dBc
+with nominal ones. The model follows the transistors there within 0.012 LSB rms at typical and 0.048
+LSB rms at fast_hot, so its SNDR and SFDR rows carry both terms. The tone's converted THD is open
+against the project's -76 dBc until the weights are made nominal in layout.
 
 These project rows are not met in the same run either (transistors, extracted array where the bench
 holds it, and the model for the stretch row), and are open on the sign-off's pending list:
@@ -232,11 +234,9 @@ holds it, and the model for the stretch row), and are open on the sign-off's pen
   1.353 V between its terminals, against 1.32 V, and a junction in each is forward-biased by up to
   0.08 V (switch) and 0.17 V (driver). The avdd pin itself rings to 1.325 V through its bond wire at
   the start of each track phase. Three attempts each are recorded in signoff/attempts.
-- The sampler reads -71.3 dBc of THD at fast_hot against the project's -76 dBc margin (-77.9 to
-  -81.9 dBc at the other corners).
-- The unit sigma fitted to ten mismatch seeds is 0.485% against 0.50% to 0.75%.
-- The stretch SFDR of 72 dBc is reached only at slow (67.3 to 73.1 dBc, model, without the third
-  order above).
+- The sampler reads -74.9 dBc of THD at fast_hot against the project's -76 dBc margin (-77.9 to
+  -82.4 dBc at the other corners).
+- The stretch SFDR of 72 dBc is not reached at any corner (68.8 to 70.4 dBc, model).
 
 Model
 -----
@@ -252,8 +252,8 @@ that the model bench measures at the same corner in the same sign-off run.
      - Block run
    * - Bit weights and top-plate parasitic
      - bit_weights_units, parasitic_units
-     - array_weights: each bottom plate stepped on the extracted array, loaded by the switches and
-       the comparator
+     - array_weights: the extracted array, loaded by the switches and the comparator, lifted to a
+       full-scale sample and stepped towards vcm one capacitor at a time, as a conversion steps it
    * - Capacitor mismatch
      - a weight error for each of 40 seeds
      - array_weights on the kit's mismatch sections, one seed a run, against the same array without
@@ -263,8 +263,8 @@ that the model bench measures at the same corner in the same sign-off run.
      - (from the weights)
    * - Sampling nonlinearity
      - gain, offset_v, second_order_per_v, third_order_per_v2, aperture_s
-     - sampler: 16 held samples of an 875 kHz full-scale tone at the converter's 500 ns period,
-       least-squares fit
+     - sampler: 16 held samples of an 875 kHz full-scale tone at the converter's 500 ns period, with
+       the pairs moving after each sample as in a conversion, least-squares fit against the track edge
    * - kT/C
      - ktc_noise_v
      - unit capacitance from array_weights, at the corner's temperature
@@ -294,15 +294,15 @@ the same run as the results.
    * - Supply
      - Power at typical (uW)
    * - avdd (switches, comparator, driver boosts)
-     - 25.2
+     - 25.1
    * - dvdd (logic, and the gate leakage of the 150 pF decap)
-     - 41.5
+     - 41.1
    * - vrefp (reference charge)
      - 2.9
    * - vcm
-     - -0.1
+     - -0.05
    * - total
-     - 69.5
+     - 69.1
 
 Plots
 -----

@@ -134,9 +134,9 @@ Top plates drained by the solver options
    operating point fails, so the ramp and power decks now start from ``uic`` with only the rails'
    board, bond, sense and pin nodes at their levels, and the chip powers up inside the 40 ns reset.
    The project row top_plate_drift holds the plates. On the clean start the common mode moves at most
-   0.008 mV from the sixth strobe to the last at typical (``signoff sim`` ramp at typical, commit
-   f901d86), the tone's converted THD is -73.9 dBc, and the power deck's code error falls from 0.29 to
-   0.04 LSB. The leak also hid a 2-code gain error of the model on the ramp (see Model).
+   0.013 mV (0.0068 LSB, at fast) from the sixth strobe to the last, the tone's converted THD is
+   -73.9 dBc at typical, and the power deck's code error falls from 0.29 to 0.04 LSB (CI run of
+   ef1886a). The leak also hid a 2-code gain error of the model on the ramp (see Model).
 
 Sampling instants on a 1 ns grid
    With the clean start the model differed from the transistors by 0.20 LSB rms on the tone at typical,
@@ -146,8 +146,9 @@ Sampling instants on a 1 ns grid
    conversion against the grid, so the instants walked up to 0.25 ns off, about 0.7 LSB near Nyquist.
    The records now keep the simulator's own timepoints (about 6 ps apart at the edge), and the sampler
    deck times its samples by the same track crossing, so the model's sampling term and the ramp's
-   inputs share one time reference. Rebuilt on exact instants, the same tone record gives 0.010 LSB
-   rms between model and transistors (a scratch fit over the run above).
+   inputs share one time reference. With this and the two model fixes below, the model's unquantized
+   codes differ from the transistors' by 0.012 LSB rms at typical and 0.048 LSB rms at fast_hot
+   (tone_model_rms, CI run of ef1886a).
 
 Mismatch
 --------
@@ -570,11 +571,15 @@ Weights read with the common mode climbing
    switches' junctions and the comparator's input pair load them otherwise than in a conversion, and
    the parasitic read 18.8 units at typical. Read with the plates parting about vcm it read 20.2 units,
    enough to close the gap. Parting them outward still left the lower plate near avss for the later,
-   small steps, and at fast_hot the T switch leaks about 100 nA there, which read capacitor 0 as 0.23
-   units. The deck now lifts the plates to a full-scale sample (about vcm ± 0.45 V, capacitor 5
+   small steps, and at fast_hot the T switch leaks about 0.17 uA there (from the step errors), which
+   read capacitor 0 as 0.23 units. The deck now lifts the plates to a full-scale sample (about vcm ± 0.45 V, capacitor 5
    holding no charge) and steps every capacitor towards vcm, largest first, as a conversion does. The
    smallest steps then come near vcm, and the sum of the steps takes in the plates' load over exactly
-   the voltages that set the converter's gain at full scale.
+   the voltages that set the converter's gain at full scale. model_agreement now reads 1 LSB at four
+   corners and 0 at fast_hot (CI run of ef1886a). Where a code differs, the input lies within 0.1 LSB
+   of a transition: the rebuilt unquantized codes of model and transistors on the ramp differ by at
+   most 0.07 LSB at typical, slow and slow_cold, 0.14 at fast and 0.24 at fast_hot (scratch reruns of
+   the model on the ramp runs of 346913c).
 
 Sampler pairs held at vcm
    With the instants and weights mended, the model at fast_hot still read about 0.5 mV more third
@@ -582,10 +587,10 @@ Sampler pairs held at vcm
    sampler deck held every pair at vcm for the whole run, after one warm-up move, whereas in a conversion
    every pair moves after the first decision and returns as track rises. With the pairs moved and
    returned every period in the direction of that sample's first decision, the sampler's THD at
-   fast_hot went from -71.3 to -75.2 dBc (scratch runs of the deck at fast_hot), against -76.7 dBc for
-   the converter's own held samples, and the fitted third order from -1.06e-3 to -0.69e-3 per V^2.
-   Against the last CI run, slow went from -79.5 to -82.6 dBc and slow_cold from -81.9 to -79.2 dBc,
-   and typical and fast moved by less than 0.5 dB. The deck now moves the pairs so.
+   fast_hot went from -71.3 to -74.9 dBc, against -76.7 dBc for the converter's own held samples, and
+   the fitted third order from -1.06e-3 to -0.70e-3 per V^2. Slow went from -79.5 to -82.4 dBc and
+   slow_cold from -81.9 to -79.2 dBc, and typical and fast moved by less than 0.3 dB (CI runs of
+   9e91a7d and ef1886a). The deck now moves the pairs so.
 
 Sample count read from a probe voltage
    The sampler deck read its sample count back from a voltage source as 20.99999, and

@@ -29,7 +29,7 @@ before it closes them onto vcm.
 
 ## Results
 
-Every figure below is from the sign-off run in CI on a clean clone of commit 9e91a7d, 2026-12-25
+Every figure below is from the sign-off run in CI on a clean clone of commit ef1886a, 2026-12-26
 (`.ci/run`, which runs `signoff run signoff/cdac.toml` and `signoff run signoff/sar_adc.toml`). The
 datasheet (`doc/datasheet.rst`) gives every locked row at every corner. "Worst" is the worst corner of
 the row's corners. Transistor figures are simulated from the hand-written netlists; wherever a bench
@@ -39,33 +39,34 @@ the DAC's LSB of 1.953 mV.
 
 | Row | Limit | Result | Corners | Simulated as |
 |---|---|---|---|---|
-| power | at most 250 uW | 69.5 uW: analog 25.2, logic 41.5, vrefp 2.9, vcm -0.1 | typical | transistors, logic as transistors |
-| converts_typical | at most 1 LSB | 0.37 LSB, end codes 16 and 1007 at -1.0 and +1.0 V | typical | transistors, logic in co-simulation |
-| converts | at most 1 LSB | worst 0.48 LSB (fast_hot); typical 0.37, slow 0.39, slow_cold 0.39, fast 0.40 | all five | transistors, logic in co-simulation |
-| model_agreement | at most 1 LSB | 1 LSB at four corners, 2 LSB at fast_hot (open) | all five | model against transistors |
-| sndr | at least 57.5 dB | worst 59.73 dB (fast_hot); typical 60.38 | all five | model |
-| sfdr | at least 66 dBc | worst 67.32 dBc (fast_hot); typical 69.69 | all five | model |
-| dnl | at most 0.6 LSB | worst 0.37 LSB (fast) | all five | model |
-| inl | at most 1.0 LSB | worst 0.56 LSB (fast_hot) | all five | model |
-| sndr_stretch | at least 59.5 dB | met, worst 59.73 dB | all five | model |
-| sfdr_stretch | at least 72 dBc | missed, 67.32 to 73.06 dBc (met at slow) | all five | model |
-| sampler_thd | at most -70 dBc | worst -71.32 dBc (fast_hot); typical -80.48 | all five | transistors, extracted array |
+| power | at most 250 uW | 69.1 uW: analog 25.1, logic 41.1, vrefp 2.9, vcm -0.05 | typical | transistors, logic as transistors |
+| converts_typical | at most 1 LSB | 0.48 LSB, end codes 16 and 1008 at -1.0 and +1.0 V | typical | transistors, logic in co-simulation |
+| converts | at most 1 LSB | worst 0.50 LSB (fast); typical 0.48, slow 0.11, slow_cold 0.11, fast_hot 0.08 | all five | transistors, logic in co-simulation |
+| model_agreement | at most 1 LSB | 1 LSB at typical, slow, slow_cold and fast, 0 at fast_hot | all five | model against transistors |
+| sndr | at least 57.5 dB | worst 60.10 dB (fast_hot); typical 60.33 | all five | model |
+| sfdr | at least 66 dBc | worst 68.82 dBc (fast_hot); typical 69.59 | all five | model |
+| dnl | at most 0.6 LSB | worst 0.36 LSB (slow) | all five | model |
+| inl | at most 1.0 LSB | worst 0.52 LSB (fast_hot) | all five | model |
+| sndr_stretch | at least 59.5 dB | met, worst 60.10 dB | all five | model |
+| sfdr_stretch | at least 72 dBc | missed, 68.82 to 70.36 dBc | all five | model |
+| sampler_thd | at most -70 dBc | worst -74.94 dBc (fast_hot); typical -80.19 | all five | transistors, extracted array |
 | dac_settling | at most 20 ns | worst 6.21 ns (slow); typical 4.73 | all five | transistors, extracted array |
 | comparator_noise | at most 0.25 LSB rms | worst 0.128 LSB rms (fast, 125 C) | all five at 125 C | transistors, estimate from .noise |
 | logic_bench, logic_bench_length | no failure, at least 1,024 conversions | 0 failures in 1,682 conversions | | RTL in Icarus |
 | logic_reset | no unknown output | 0 | | RTL and netlist in Icarus |
 | flow_routing, flow_setup, flow_hold | no violation, no negative slack | 0 violations, setup slack 0.49 ns, hold slack 0.12 ns | slow and fast Liberty | OpenROAD |
-| tone_held_thd (project) | at most -76 dBc | -81.02 dBc (typical), -76.69 dBc (fast_hot) | typical, fast_hot | transistors, logic in co-simulation |
-| tone_converted_thd (project) | at most -76 dBc | -63.87 dBc (typical), -63.21 dBc (fast_hot) (open) | typical, fast_hot | transistors, logic in co-simulation |
-| tone_model_rms (project) | at most 0.1 LSB rms | 0.232 (typical), 0.168 (fast_hot) (open) | typical, fast_hot | model against transistors |
-| tone_model_diff (project) | at most 1 LSB | 1 (typical), 2 (fast_hot) (open) | typical, fast_hot | model against transistors |
-| sampler_margin (project) | at most -76 dBc | worst -71.32 dBc (fast_hot, open); -77.9 to -81.9 elsewhere | all five | transistors, extracted array |
+| top_plate_drift (project) | at most 0.05 LSB | worst 0.0068 LSB (fast); 0.0018 to 0.0033 elsewhere | all five | transistors, logic in co-simulation |
+| tone_held_thd (project) | at most -76 dBc | -81.07 dBc (typical), -76.73 dBc (fast_hot) | typical, fast_hot | transistors, logic in co-simulation |
+| tone_converted_thd (project) | at most -76 dBc | -73.87 dBc (typical), -75.86 dBc (fast_hot) (open) | typical, fast_hot | transistors, logic in co-simulation |
+| tone_model_rms (project) | at most 0.1 LSB rms | 0.0115 (typical), 0.0479 (fast_hot) | typical, fast_hot | model against transistors |
+| tone_model_diff (project) | at most 1 LSB | 1 (typical), 1 (fast_hot) | typical, fast_hot | model against transistors |
+| sampler_margin (project) | at most -76 dBc | worst -74.94 dBc (fast_hot, open); -77.92 to -82.35 elsewhere | all five | transistors, extracted array |
 | first_code_after_reset (project) | conversion 2 | 2 | typical | transistors, logic in co-simulation |
 | comparator_delay (project) | at most 15 ns | 12.84 ns | slow_cold | transistors |
-| transistor_logic (project) | at most 1 LSB | 0.29 LSB over three conversions | typical | transistors, logic as transistors |
+| transistor_logic (project) | at most 1 LSB | 0.04 LSB over three conversions | typical | transistors, logic as transistors |
 | comparator_offset (project) | sigma at most 3 LSB | 1.39 LSB (typical), 1.04 LSB (slow_cold), 12 seeds | typical, slow_cold | transistors |
 | dac_mismatch (project) | at most 0.12 LSB rms, every seed | worst 0.089 LSB rms of 10 seeds | typical | transistor drivers, extracted array |
-| dac_unit_sigma (project) | 0.50% to 0.75% | 0.485%, mean of 10 seeds (open) | typical | extracted array |
+| dac_unit_sigma (project) | 0.50% to 0.75% | 0.548%, mean of 30 seeds | typical | extracted array |
 | switch_ron (project) | at most 100 ohm | worst 88.9 ohm (slow); fast 44.5 | all five | transistors |
 | hold (project) | at most 0.1 LSB | 0.062 LSB | fast_hot | transistors, extracted array |
 | tie_leak (project) | at most 1000 pA | 0.00005 pA | fast_hot | transistors |
@@ -79,15 +80,15 @@ the DAC's LSB of 1.953 mV.
 | driver_release_settling (project) | at most 19 ns | worst 11.57 ns (slow_cold) | all five | transistors, extracted array |
 | top_plate_parasitic (array) | at most 2.5% | 1.90% typical, 1.75% slow, 2.08% fast; DRC clean, LVS match | typical, slow, fast | layout extraction |
 
-The ramp and model commands measured the CPU time of each ngspice run they made (the operating
-system's count for that child) in the same run. The ramp's transistor runs took 470 s at typical, 428 s
-at slow, 497 s at slow_cold, 502 s at fast and 402 s at fast_hot, and its near-Nyquist tone another
-1,002 s at typical and 847 s at fast_hot. The block runs that the ramp command makes for its model took
-305 to 367 s a corner, and the model bench's own block runs 374 to 446 s a corner. The three planted
-faults of the converter (the boost capacitor of the sampling switch bypassed, two bit capacitors
-swapped in the array's port list, and each decision registered into the wrong driver pair) failed
-switch_ron, dnl and logic_bench in the same CI run, and the array's strap fault failed LVS, as they
-must.
+The ramp and model commands measured the CPU time of each ngspice run they made (the operating system's
+count for that child) in the same run. The ramp's transistor runs took 469 s at typical, 431 s at slow,
+501 s at slow_cold, 510 s at fast and 411 s at fast_hot, and its near-Nyquist tone another 1,035 s at
+typical and 883 s at fast_hot. The block runs that the ramp command makes for its model took 339 to 405
+s a corner, and the model bench's own block runs 391 to 492 s a corner. The power run took 1,197 s of
+CPU in a plain ngspice rerun of the deck of commit 0c60125 outside CI. The three planted faults of the
+converter (the boost capacitor of the sampling switch bypassed, two bit capacitors swapped in the
+array's port list, and each decision registered into the wrong driver pair) failed switch_ron, dnl and
+logic_bench in the same CI run, and the array's strap fault failed LVS, as they must.
 
 ## Setup and use
 
