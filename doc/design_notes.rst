@@ -610,7 +610,8 @@ CI past 45 minutes with the model
    the model bench also made the same array, sampler, settle and hold runs at each corner. The block runs
    now go eight at a time in the model bench and two at a time alongside the ramp's transistor run, and a run whose deck and included
    files (comment lines aside) match one already made in the build tree is taken from it, so each is made
-   once a corner. The CI time in the README is from the run after this change.
+   once a corner. That cache was later removed, since a run taken from another bench is not that
+   bench's own simulation, and each command now makes its own block runs.
 
 Logic and flow
 --------------
