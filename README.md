@@ -191,14 +191,15 @@ extraction and its top-plate parasitic. Only a last line of SIGNOFF PASS is sign
 open the run ends in SIGNOFF OPEN, and `signoff/pending` lists each open row with its best figure and
 reason.
 
-In CI on this machine (8 cores), `.ci/run` took 2,242 s (37 minutes) after installation for the whole
-of `make test`: pytest, the array's sign-off and the converter's sign-off, on a clean clone of commit
-d679b11 on 2026-12-25, with an empty HOME and ../shared beside it. Its values.csv is the same as that
-of the run of 9e91a7d behind the results above. The converter's sign-off spent 1,701 s on its rows
-and 486 s on the planted faults, whose model fault makes every block run of the model bench again at
-five corners. The power run comes first in the lock, so it starts first. The near-Nyquist tone at
-typical (1,002 s of CPU) and the power run (about 1,300 s of CPU in a scratch run of this design) set
-the rows' length; the two overlap.
+In CI on this machine (8 cores), `.ci/run` took 2,696 s (44.9 minutes) after installation for the
+whole of `make test`: pytest, the array's sign-off and the converter's sign-off, on a clean clone of
+commit 3faf552 on 2026-12-26, with an empty HOME and ../shared beside it. Its values.csv is the same as
+that of the run of ef1886a behind the results above, which took 2,782 s while a `make ramp` on a fresh
+clone shared the machine for its first 25 minutes. The converter's sign-off spent 2,010 s on its rows
+and 628 s on the planted faults, whose model fault makes every block run of the model bench again at
+five corners. The power run comes first in the lock, so it starts first. The margin to 45 minutes is
+a few seconds: the 30 seeds of the unit sigma (about 87 s of CPU each) added about 5 minutes against
+the last landing.
 
 ## What is not built or not met
 
