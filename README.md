@@ -198,8 +198,8 @@ that of the run of ef1886a behind the results above, which took 2,782 s while a 
 clone shared the machine for its first 25 minutes. The converter's sign-off spent 2,010 s on its rows
 and 628 s on the planted faults, whose model fault makes every block run of the model bench again at
 five corners. The power run comes first in the lock, so it starts first. The margin to 45 minutes is
-a few seconds: the 30 seeds of the unit sigma (about 87 s of CPU each) added about 5 minutes against
-the last landing.
+a few seconds. The last landing took 2,242 s, and of what was added since, the 20 more seeds of the
+unit sigma alone are about 1,740 s of CPU (about 87 s a seed).
 
 ## What is not built or not met
 
