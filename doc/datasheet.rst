@@ -222,10 +222,11 @@ Known limitations
 On the near-Nyquist tone (875 kHz at 0.98 of full scale, 16 conversions) the whole converter's held
 samples read -81.1 dBc of THD at typical and -76.7 dBc at fast_hot, and its unquantized codes -73.9
 and -75.9 dBc (transistors, extracted array). At typical the extracted array's systematic weights add
-the difference: the model over the same inputs reads -73.0 dBc with the measured weights and -80.0 dBc
-with nominal ones. The model follows the transistors there within 0.012 LSB rms at typical and 0.048
-LSB rms at fast_hot, so its SNDR and SFDR rows carry both terms. The tone's converted THD is open
-against the project's -76 dBc until the weights are made nominal in layout.
+the difference: the model over the same inputs reads -73.0 dBc with the measured weights (this run)
+and -80.0 dBc with nominal ones (the model rerun outside CI on the ramp run of 346913c at typical,
+whose figures match this run's). The model follows the transistors there within 0.012 LSB rms at
+typical and 0.048 LSB rms at fast_hot, so its SNDR and SFDR rows carry both terms. The tone's
+converted THD is open against the project's -76 dBc until the weights are made nominal in layout.
 
 These project rows are not met in the same run either (transistors, extracted array where the bench
 holds it, and the model for the stretch row), and are open on the sign-off's pending list:
