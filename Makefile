@@ -5,7 +5,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 CONFIG := signoff/sar_adc.toml
 CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all rtl tables array layout ramp plots pytest signoff test clean
+.PHONY: all rtl tables array layout ramp plots unit_capacitor pytest signoff test clean
 
 all: rtl
 
@@ -43,6 +43,11 @@ ramp: rtl layout
 # datasheet plots and results table from the last sign-off run of $(CONFIG); RUN names that run
 plots: layout
 	$(PYTHON) doc/plots.py --run "$(RUN)"
+
+# model SFDR against the unit side, from the model.json of every corner under MODEL_RUNS
+MODEL_RUNS ?= build/signoff/sar_adc/spec/model
+unit_capacitor:
+	$(PYTHON) sizing/unit_capacitor.py $(MODEL_RUNS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
