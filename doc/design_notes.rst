@@ -613,6 +613,93 @@ CI past 45 minutes with the model
    once a corner. That cache was later removed, since a run taken from another bench is not that
    bench's own simulation, and each command now makes its own block runs.
 
+Stretch SFDR at the 1.6 um unit
+   The model's worst SFDR over 40 seeds reads 68.8 to 70.4 dBc over the corners at the 1.6 um unit,
+   against 72 dBc on the stretch row (CI run of ef1886a). Three terms add near Nyquist: the sampler's
+   fitted third order, the wiring's systematic weight errors and the kit's random mismatch, whose
+   seeds fit to a unit sigma of 0.575% to 0.583%. The sampler's third harmonic adds in phase with the
+   mismatch spur. With the weights made nominal, we picked the unit as the smallest square, in 0.1 um
+   steps, that reads at least 73 dBc at every corner with the sampler's second and third order scaled
+   together to an HD3 of exactly -80 dBc. ``make unit_capacitor`` converts the model bench's tone over
+   the same 40 seeds, with each seed's weight errors scaled by 1.6 um over the side and every other
+   parameter as measured at the corner, including kT/C and the parasitic in units. The records came
+   from scratch runs of ``signoff sim`` model at each corner on commit 2969166, whose figures equal
+   those of the CI run.
+
+   .. list-table:: Worst SFDR (dBc) over 40 seeds, sampler HD3 at -80 dBc
+      :header-rows: 1
+
+      * - Side (um)
+        - fast_hot
+        - fast
+        - typical
+        - slow
+        - slow_cold
+      * - 1.6
+        - 70.40
+        - 71.76
+        - 71.03
+        - 70.63
+        - 71.31
+      * - 2.0
+        - 71.53
+        - 72.98
+        - 72.56
+        - 71.39
+        - 72.49
+      * - 2.4
+        - 72.78
+        - 73.82
+        - 73.71
+        - 71.93
+        - 73.36
+      * - 2.7
+        - 73.04
+        - 73.89
+        - 74.13
+        - 72.26
+        - 73.94
+      * - 3.0
+        - 73.45
+        - 74.46
+        - 74.20
+        - 72.54
+        - 74.68
+      * - 3.3
+        - 73.61
+        - 74.59
+        - 74.39
+        - 72.88
+        - 74.88
+      * - 3.5
+        - 73.83
+        - 75.18
+        - 74.95
+        - 73.04
+        - 74.97
+      * - 4.0
+        - 74.01
+        - 75.52
+        - 75.23
+        - 73.77
+        - 75.22
+
+   The unit is 3.5 um, set by slow, where the scaled sampler is 2.5 dB worse than its fitted -82.5 dBc.
+   Every side from 3.5 to 4.5 um meets 73 dBc. The worst SNDR at 3.5 um is 60.69 dB (fast_hot), with
+   kT/C still that of the 1.6 um array. With the sampler as fitted today, 3.5 um gives 71.29 dBc at
+   fast_hot (HD3 -75.0 dBc) and 73.80 to 74.91 dBc elsewhere, and no practical side reaches 73 dBc
+   there (72.6 dBc at 12 um), so the sampler must be held at -80 dBc. If the corners whose sampler is
+   already below -80 dBc keep their fitted terms, 2.7 um is enough (fast_hot 73.04, slow 73.14 dBc).
+   Note that the seeds lie about 8% under the kit's 0.625%. Scaled up to it at each corner, the errors
+   would need 3.8 um (a scratch run of the same functions). The array is still drawn with the 1.6 um
+   unit.
+
+   Power was estimated, not simulated. Scaling the avdd part (25.1 uW, switches, comparator and driver
+   boosts) and the vrefp part (2.9 uW) of the 69.09 uW at typical (CI run of ef1886a) by the area
+   ratio of 4.79 gives about 175 uW at 3.5 um, under the 250 uW limit. The comparator's share of avdd
+   does not grow with the array, so this is high. The same estimate gives 121 uW at 2.7 um and 199 uW
+   at 3.8 um.
+
 Logic and flow
 --------------
 
