@@ -69,3 +69,47 @@ def test_unit_sigma_of_known_arrays():
 def test_unit_sigma_needs_rows_of_nine():
     with pytest.raises(ValueError):
         dac.unit_sigma(np.ones(9))
+
+
+def trip_differences(weights, dummy, volts_per_unit):
+    below = np.cumsum(np.r_[dummy, weights])[:-1]
+    return volts_per_unit * (np.asarray(weights) - below), volts_per_unit * dummy
+
+
+def test_trip_weights_of_a_known_array():
+    weights = dac.UNITS.astype(float)
+    weights[8], weights[3], weights[0] = 255.95, 8.03, 0.99
+    weights *= 511 / weights.sum()
+    differences, dummy = trip_differences(weights, 0.993, 0.5 / 530)
+    assert dac.trip_weights(differences, dummy) == pytest.approx(weights, abs=1e-9)
+    # capacitor 8 alone differs from the rest by about -0.07 units of 512
+    assert differences[8] / dummy == pytest.approx(-0.07, abs=0.01)
+
+
+def test_trip_weights_take_the_unit_from_the_dummy():
+    # the same differences read with a dummy twice as large are half as many units
+    differences, dummy = trip_differences(dac.UNITS + 0.01, 1.0, 1e-3)
+    small = dac.trip_weights(differences, dummy) - dac.UNITS
+    large = dac.trip_weights(differences, 2 * dummy) - dac.UNITS
+    assert np.abs(large).max() == pytest.approx(np.abs(small).max() / 2, rel=0.01)
+
+
+@pytest.mark.parametrize("differences, dummy", [
+    (np.zeros(8), 1e-3),
+    (np.r_[np.zeros(8), np.nan], 1e-3),
+    (np.zeros(9), 0.0),
+    (np.zeros(9), np.nan),
+    # a half whose capacitor k stepped with the smaller ones moves its plates by twice the capacitor
+    (-2 * dac.UNITS * 1e-3, 1e-3),
+])
+def test_bad_trip_differences_fail(differences, dummy):
+    with pytest.raises(ValueError):
+        dac.trip_weights(differences, dummy)
+
+
+def test_trip_weights_of_swapped_capacitors():
+    # capacitors 3 and 4 on each other's controls read as they are wired, which the model's DNL must see
+    weights = dac.UNITS.astype(float)
+    weights[3], weights[4] = 16.0, 8.0
+    differences, dummy = trip_differences(weights, 1.0, 1e-3)
+    assert dac.trip_weights(differences, dummy) == pytest.approx(weights)

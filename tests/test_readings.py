@@ -66,6 +66,50 @@ def test_a_missing_step_fails():
         dac.steps(record, VDD / 2)
 
 
+def trip_record(p_weights, n_weights, volts_per_unit=(0.5 / 530, 0.5 / 528), dummies=(1.0, 1.0), drift=0.0):
+    """Top plates of the trip deck: phase P of capacitor k moves the P plate by its difference and
+    the N plate by minus its dummy, phase N the other way round; phases P8, N8, ... N0, 20 ns each."""
+    sample = np.arange(3701)
+    time = sample * 0.1e-9
+    plates = [np.full_like(time, 0.5) + drift * time, np.full_like(time, 0.5) - drift * time]
+    marks = np.zeros((2, 9, time.size))
+    for half, weights in enumerate((p_weights, n_weights)):
+        below = np.cumsum(np.r_[dummies[half], weights])[:-1]
+        for order, capacitor in enumerate(range(8, -1, -1)):
+            start = 100 + (2 * order + half) * 200
+            high = (sample >= start) & (sample < start + 100)
+            marks[half, order] = np.where(high, 1.0, 0.0)
+            sign = 1 if half == 0 else -1
+            plates[half] += np.where(high, sign * volts_per_unit[half] * (weights[capacitor] - below[capacitor]), 0.0)
+            other = 1 - half
+            plates[other] -= np.where(high, sign * volts_per_unit[other] * dummies[other], 0.0)
+    return np.column_stack([time, *plates, *marks[0], *marks[1]])
+
+
+def test_trip_steps_of_a_known_array():
+    p_weights = dac.UNITS.astype(float)
+    p_weights[8], p_weights[4] = 255.94, 16.03
+    n_weights = dac.UNITS.astype(float)
+    n_weights[7] = 128.05
+    own, dummy = dac.trip_steps(trip_record(p_weights, n_weights, dummies=(0.99, 1.01), drift=1e3), 0.5)
+    assert dummy == pytest.approx([0.99 * 0.5 / 530, 1.01 * 0.5 / 528], rel=1e-6)
+    p_read = dac.trip_weights(own[0], dummy[0])
+    n_read = dac.trip_weights(own[1], dummy[1])
+    assert p_read == pytest.approx(p_weights * 511 / p_weights.sum(), abs=1e-6)
+    assert n_read == pytest.approx(n_weights * 511 / n_weights.sum(), abs=1e-6)
+    # normalised to 511, so capacitor 8 gets back half of the array's net shortfall of 0.03
+    assert p_read[8] - 256 == pytest.approx(-0.06 + 0.03 * 256 / 511, abs=1e-4)
+
+
+def test_a_missing_trip_phase_fails():
+    record = trip_record(dac.UNITS, dac.UNITS)
+    record[:, 3 + 9 + 2] = 0.0
+    with pytest.raises(ValueError, match="phase N6"):
+        dac.trip_steps(record, 0.5)
+    with pytest.raises(ValueError, match="columns"):
+        dac.trip_steps(record[:, :12], 0.5)
+
+
 # unit sigma and code error of the dac_mismatch bench
 
 WIRING = np.array([0.0, 0.0, 0.0, -0.03, 0.0, 0.0, 0.0, 0.0, 0.05])  # LSB, shared by every seed
