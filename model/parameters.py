@@ -95,7 +95,7 @@ def array_steps(corner, loads, header=None, name="array_weights"):
 
 
 def array(corner):
-    """Bit weights of the two halves together and the top-plate parasitic, both in unit capacitors.
+    """Top-plate parasitic in unit capacitors, and the unit capacitance.
 
     A bottom plate that moves from vcm to a reference moves its top plate by vref / 2 * w_k / C_t,
     where C_t holds every capacitor, the dummy and the parasitic, so the steps give C_t once the
@@ -103,10 +103,26 @@ def array(corner):
     full scale to vcm, which sets the converter's gain.
     """
     by_side, unit_f = array_steps(corner, loads=1)
-    mean_steps = by_side.mean(axis=0)
-    weights = dac.normalised_weights(mean_steps)
-    total = dac.UNITS.sum() * corner.vref / 2 / mean_steps.sum()
-    return weights, total - dac.UNITS.sum() - 1.0, unit_f
+    total = dac.UNITS.sum() * corner.vref / 2 / by_side.mean(axis=0).sum()
+    return total - dac.UNITS.sum() - 1.0, unit_f
+
+
+def trip_weights(corner):
+    """Bit weights in unit capacitors read at the comparator's trip point, of the two halves together
+    and of each half.
+
+    Each capacitor steps against the smaller ones and the dummy, so the top plates move by a few
+    units only. A lone step of capacitor 8 would move them about 0.49 V, and the nonlinear load on
+    the plates would then read as a weight error that the converter does not see.
+    """
+    corner.run("trip_weights", "trip_weights")
+    try:
+        differences, dummies = dac.trip_steps(corner.record("trip_weights.txt", 3 + 2 * (dac.BITS - 1)),
+                                              corner.vref / 2)
+        by_side = np.array([dac.trip_weights(*half) for half in zip(differences, dummies)])
+    except ValueError as error:
+        raise runs.RunError(f"trip_weights: {error}") from None
+    return by_side.mean(axis=0), by_side
 
 
 def array_mismatch(corner, seeds):
@@ -240,9 +256,11 @@ def measure(corner, offset=True, noise=True, array_seeds=(), comparator_seeds=()
         nominal_offset = submit(comparator_offset, "comparator_offset") if offset else None
         comparator_noise = submit(comparator_noise_v, "comparator_noise") if noise else None
         array_run = submit(array, "array")
+        weights_run = submit(trip_weights, "trip_weights")
         mismatch = submit(array_mismatch, "array_seeds", array_seeds) if array_seeds else None
 
-        weights, parasitic, unit_f = array_run.result()
+        parasitic, unit_f = array_run.result()
+        weights, _ = weights_run.result()
         total = weights.sum() + 1.0 + parasitic
         margin = 5
         charge_gain = (total - weights[margin]) / total

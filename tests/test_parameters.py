@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from model import parameters, runs
+from tests import test_readings
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -167,7 +168,7 @@ def test_each_corner_makes_its_own_run(tmp_path):
 
 
 
-def test_array_reads_weights_and_parasitic_from_plates_that_converge_on_vcm(tmp_path):
+def test_array_reads_the_parasitic_from_plates_that_converge_on_vcm(tmp_path):
     weights = 2.0 ** np.arange(9)
     weights[8], weights[7] = 255.9, 128.1
     total, first, step = 532.0, 5e-9, 10e-9
@@ -184,7 +185,25 @@ def test_array_reads_weights_and_parasitic_from_plates_that_converge_on_vcm(tmp_
     rows[:, 2] = 0.5 - held + moved
     text = "".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in rows)
     corner = fake(tmp_path, log="unit_cap_f = 4.1e-15\n", files=[("array_weights.txt", text)])
-    measured, parasitic, unit_f = parameters.array(corner)
-    assert measured == pytest.approx(weights, abs=1e-6)
+    parasitic, unit_f = parameters.array(corner)
     assert parasitic == pytest.approx(total - 512.0, abs=1e-4)
     assert unit_f == pytest.approx(4.1e-15)
+
+
+def test_trip_weights_read_both_halves(tmp_path):
+    p_weights = 2.0 ** np.arange(9)
+    p_weights[8] = 255.9
+    n_weights = 2.0 ** np.arange(9)
+    n_weights[3] = 8.04
+    rows = test_readings.trip_record(p_weights, n_weights)
+    text = "".join(" ".join(f"{value:.12e}" for value in row) + "\n" for row in rows)
+    weights, by_side = parameters.trip_weights(fake(tmp_path, files=[("trip_weights.txt", text)]))
+    assert by_side[0] == pytest.approx(p_weights * 511 / p_weights.sum(), abs=1e-5)
+    assert by_side[1] == pytest.approx(n_weights * 511 / n_weights.sum(), abs=1e-5)
+    assert weights == pytest.approx(by_side.mean(axis=0))
+
+
+def test_a_trip_record_short_of_columns_fails(tmp_path):
+    text = "0 0.5 0.5 0 0 0 0 0 0 0 0 0\n"
+    with pytest.raises(runs.RunError, match="21 wanted"):
+        parameters.trip_weights(fake(tmp_path, files=[("trip_weights.txt", text)]))
