@@ -34,19 +34,25 @@ GRID = 0.005
 BITS = 9
 COLUMNS = 16
 ROWS = 32
-PITCH = 3.6
 
-# unit geometry around its centre, um
-MIM_HALF = 0.8
-PLATE_HALF = 1.4
-PLATE_HALF_Y = 1.6
+# The unit's MIM side sets the rest of the unit. Every gap around a unit keeps its width as the
+# side changes, so the coupling across it per um, and with it the edge compensation below, stays.
+UNIT_SIDE = 1.6
+TOPMETAL1_MIN = 1.64  # width and space, TM1.a and TM1.b
+STRIPE_SPACE = 1.7
+ROW_GAP = 0.4
+MIM_HALF = UNIT_SIDE / 2
+STRIPE_HALF = MIM_HALF + 0.15
+PITCH = 2 * STRIPE_HALF + STRIPE_SPACE
+PLATE_HALF = MIM_HALF + 0.6
+PLATE_HALF_Y = (PITCH - ROW_GAP) / 2
 VMIM_HALF = 0.21
-STRIPE_HALF = 0.95
-STRIPE_END = 1.33
-RING_HALF = 0.63
-TOPMETAL1_MIN = 1.64
+RING_HALF = VMIM_HALF + 0.42
+STRIPE_END = PITCH - RING_HALF - TOPMETAL1_MIN
 VIA_HALF = 0.095
-STRAP_HALF = (1.25, 0.25)
+STRAP_HALF = (PLATE_HALF - 0.15, 0.25)
+SHIELD_HALF = 0.35
+NECK_HALF = 0.15
 BAR_HALF = 0.15
 NARROW_LINE_HALF = 0.1
 WIDE_LINE_HALF = 0.3
@@ -64,15 +70,15 @@ BUS_PITCH = 1.2
 BUS_HALF = 0.3
 BUS_TOP = -(FRAME_OUTER + 1.2)
 
-TIE_ROWS = (4, 9, 14, 19, 24, 29)
+TIE_SPACING = 18.0
 TIE_STEP = 1.0
 TOP_VIA_STEP = 2.0
 STACK_STEP = 7.2
 
 # Column pairs by distance from the centre pair of a half. The centre pair holds bits 5 to 0 and the vcm unit.
 PAIR_BITS = {1: 8, 2: 7, 3: 8, 4: 6, 5: 8, 6: 7, 7: 8}
-SOUTH_END = [(0, "vcm"), (1, 1), (2, 2), (2, 2)]
-CENTRE_ORDER = [5, 4, 5, 3, 5, 4, 5]
+SOUTH_END = [(4, "vcm"), (0, 4), (1, 1), (2, 2), (2, 2)]
+CENTRE_ORDER = [5, 4, 5, 3, 5, 4, 5] * 3 + [5, 4, 5, 3, 5, 5]
 
 GRID_COLUMNS = 2 * COLUMNS + 3
 GRID_ROWS = ROWS + 2
@@ -84,10 +90,10 @@ DUMMY_COLUMNS = (0, MIDDLE_COLUMN, GRID_COLUMNS - 1)
 # widened towards the dummy to give it back. To keep 1.64 um of TopMetal1 spacing, the middle dummy
 # column stands MIDDLE_GAP further off on each side, and the Vmim of the outer dummy columns sits
 # RING_CONTACT_SHIFT outwards so that the ring's TopMetal1 can start further out.
-RING_WIDENING = 0.45
-MIDDLE_WIDENING = 0.45
-MIDDLE_GAP = 0.26
-RING_CONTACT_SHIFT = 0.1
+RING_WIDENING = 0.48
+MIDDLE_WIDENING = 0.48
+MIDDLE_GAP = 0.29
+RING_CONTACT_SHIFT = 0.13
 WIDENING = {0: RING_WIDENING, MIDDLE_COLUMN: MIDDLE_WIDENING, GRID_COLUMNS - 1: RING_WIDENING}
 
 
@@ -120,7 +126,11 @@ def half_plan():
 
     # Centre pair. Bits 2 to 0 and the vcm unit sit at the south end, next to the buses, so their
     # lines stay short; their mismatch is far below an LSB anyway. Above them, bits 5, 4 and 3 take
-    # point-symmetric unit pairs in a repeating 5 4 5 3 5 4 5 order.
+    # point-symmetric unit pairs, mostly in a 5 4 5 3 5 4 5 order.
+    # A unit in the first or last row couples less to its stripe, which ends there. Every outer
+    # column has one such unit at each end, a sixteenth of its units, so the centre pair gives its
+    # four end places to bit 5 (two, at the north end), bit 4 and the vcm unit, whose weight no
+    # code depends on, to keep each bit's share near a sixteenth.
     left, right = COLUMNS // 2 - 1, COLUMNS // 2
     for column in (left, right):
         for row, net in enumerate(SOUTH_END):
@@ -181,6 +191,30 @@ def draw_unit(cell, x, y, contact_offset=0.0):
     box(cell, MIM, x - MIM_HALF, y - MIM_HALF, x + MIM_HALF, y + MIM_HALF)
     square(cell, VMIM, x + contact_offset, y, VMIM_HALF)
     box(cell, METAL5, x - PLATE_HALF, y - PLATE_HALF_Y, x + PLATE_HALF, y + PLATE_HALF_Y)
+
+
+def shield_gaps(cell, x, y, row):
+    """Metal4 under the row gap above the unit, and below it in the first row, on the unit's strap.
+
+    The stripe sees through each gap between Metal5 plates. Unshielded, that coupling went to the
+    lines under the column, which in the centre pair belong to bits that have few units there. Each
+    gap now couples to the unit below it, the same for every unit."""
+    gaps = [y + PITCH / 2] + ([y - PITCH / 2] if row == 0 else [])
+    for gap in gaps:
+        box(cell, METAL4, x - STRAP_HALF[0], gap - SHIELD_HALF, x + STRAP_HALF[0], gap + SHIELD_HALF)
+        box(cell, METAL4, x - NECK_HALF, min(y, gap), x + NECK_HALF, max(y, gap))
+
+
+def tie_rows(y_max, ring):
+    """Grid rows of the substrate ties under the plates, spread evenly between the frame's ties."""
+    span = y_max + 2 * ring
+    count = 0
+    while True:
+        count += 1
+        rows = [round(((step + 1) * span / (count + 1) - ring) / PITCH) for step in range(count)]
+        levels = [-ring] + [row * PITCH for row in rows] + [y_max + ring]
+        if max(b - a for a, b in zip(levels, levels[1:])) <= TIE_SPACING + GRID:
+            return rows
 
 
 def via_stack(cell, x, y, top):
@@ -278,6 +312,7 @@ def draw(cell):
                     y = (row + 1) * PITCH
                     box(cell, METAL4, x - STRAP_HALF[0], y - STRAP_HALF[1], x + STRAP_HALF[0], y + STRAP_HALF[1])
                     square(cell, VIA4, x, y, VIA_HALF)
+                    shield_gaps(cell, x, y, row)
                     drop(cell, line_x, y, layer)
                 top = (max(rows[net]) + 1) * PITCH + 0.45
                 lines.setdefault(net_name(side, net), []).append((line_x, half, layer, net, top))
@@ -301,7 +336,7 @@ def draw(cell):
 
     # substrate ties: a ring under the frame and rows under the plates, at most 18 um apart
     ring = FRAME_MIDDLE
-    for y in [-ring, y_max + ring] + [row * PITCH for row in TIE_ROWS]:
+    for y in [-ring, y_max + ring] + [row * PITCH for row in tie_rows(y_max, ring)]:
         x0, x1 = -ring - 0.25, x_max + ring + 0.25
         box(cell, ACTIV, x0, y - 0.2, x1, y + 0.2)
         box(cell, PSD, x0 - 0.15, y - 0.35, x1 + 0.15, y + 0.35)
