@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from benches import dac_mismatch_post
+from benches import weights as weights_bench
 from model import comparator, dac
 
 VDD = 1.2
@@ -108,6 +109,20 @@ def test_a_missing_trip_phase_fails():
         dac.trip_steps(record, 0.5)
     with pytest.raises(ValueError, match="columns"):
         dac.trip_steps(record[:, :12], 0.5)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_largest_weight_error_of_either_half(order):
+    halves = [dac.UNITS + 0.0, dac.UNITS + 0.0]
+    halves[order[0]][8] -= 0.015
+    halves[order[1]][3] += 0.012
+    assert weights_bench.largest_error(halves) == pytest.approx((0.015, "PN"[order[0]], 8))
+
+
+@pytest.mark.parametrize("halves", [[dac.UNITS], [dac.UNITS, np.r_[dac.UNITS[:8], np.nan]]])
+def test_largest_weight_error_needs_two_whole_halves(halves):
+    with pytest.raises(ValueError):
+        weights_bench.largest_error(halves)
 
 
 # unit sigma and code error of the dac_mismatch bench
