@@ -251,10 +251,14 @@ that the model bench measures at the same corner in the same sign-off run.
    * - Mechanism
      - Parameter
      - Block run
-   * - Bit weights and top-plate parasitic
-     - bit_weights_units, parasitic_units
-     - array_weights: the extracted array, loaded by the switches and the comparator, lifted to a
-       full-scale sample and stepped towards vcm one capacitor at a time, as a conversion steps it
+   * - Bit weights
+     - bit_weights_units
+     - trip_weights: the extracted array, loaded by the switches and the comparator, each capacitor
+       stepped against the smaller ones and the dummy with the top plates at vcm
+   * - Top-plate parasitic
+     - parasitic_units
+     - array_weights: the same array and loads, lifted to a full-scale sample and stepped towards
+       vcm one capacitor at a time, as a conversion steps it
    * - Capacitor mismatch
      - a weight error for each of 40 seeds
      - array_weights on the kit's mismatch sections, one seed a run, against the same array without

@@ -552,6 +552,57 @@ TopMetal1 width of the middle dummy column
    The middle dummy column's TopMetal1 was once 1.26 um wide, below the 1.64 um minimum of TM1.a. It is
    now 1.64 um.
 
+Weights read far from the trip point
+   The model took its bit weights from the full-scale array_weights run, where capacitor 8 steps alone
+   and moves the top plates by about 0.49 V. The switches' junctions and the comparator's gates load
+   the plates nonlinearly, so that reading also held part of the sampling nonlinearity, which the
+   model already fits from the sampler, and capacitor 8 read 255.949 units at typical (model run at
+   2969166). The trip_weights deck now steps capacitor k against capacitors k-1 to 0 and the dummy
+   with every plate at vcm, one half at a time, so the plate moves by the difference only (66 uV for
+   capacitor 8). The two dummies share the vcm port, so each phase also steps the other half's dummy
+   alone, and that step gives the volts of a unit. We then build the weights from capacitor 0 up,
+   each the sum of all below plus its own difference, and scale them to sum to 511. On the layout of
+   2969166 this read capacitor 8 at -0.039 units and capacitors 3 and 4 at +0.032 and +0.029 (scratch
+   run of the deck at typical on that commit's extraction), within 0.0001 units of the capacitance
+   between each top plate and each bottom-plate net summed from the extracted netlist. What remained
+   was therefore the wiring. The model takes its weights from this reading, and the parasitic and
+   the gain still come from the full-scale run.
+
+Row gaps coupled to the centre lines
+   Summed from the extraction of 2969166, bits 5, 4 and 3 carried 0.068, 0.139 and 0.148 fF more
+   wiring coupling than their share, and bit 0 0.037 fF less. The TopMetal1 stripe sees through each
+   0.4 um row gap to the lines under its column. Under an outer column those lines carry the column's
+   own bit, but the lines of bits 5, 4 and 3 run the whole length of the centre pair, under units of
+   the other bits. Each row gap now has a Metal4 shield on the strap of the unit below it (the first
+   row has one below it as well), so every unit takes one gap's coupling.
+
+Stripe ends short of the end rows
+   With the gaps shielded, a unit read on its own (its strap left off its line and named as a net of
+   its own, in scratch layouts) had 0.338 fF of wiring coupling in the middle of a column, 0.021 fF
+   less in the first row and 0.010 fF less in the last, where the stripe stops short of the plate
+   because of the ring's TopMetal1 spacing. Rows 29 and 30 read up to 0.008 fF more, from the
+   TopMetal2 trunk. Every outer column has one unit at each end, a sixteenth of its bit, but bit 0 and
+   the vcm unit sat at the south end. The centre pair's end places now go to bit 4 and the vcm unit
+   at the south end and to two bit 5 units at the north end, and bits 2 to 0 move up a row. The edge
+   columns were still 0.001 fF a unit short, which cost bit 8 0.02 units at fast, so their stripes are
+   widened by 0.48 um, with the middle dummy column 0.29 um further off and the ring's Vmim shifted
+   by 0.13 um to keep the TopMetal1 spacing.
+
+   The largest weight error is now 0.0098 units at typical, 0.0090 at slow and 0.0107 at fast, on
+   capacitor 7 (``signoff sim`` weights at 45a395e), against 0.039 in the same reading before. The top-plate parasitic
+   fell to 1.65% to 1.96% (``signoff run signoff/cdac.toml`` at c8470e6), and DRC, LVS and the strap
+   fault stay clean and caught.
+
+Geometry from the unit side
+   The array is to be redrawn with a larger unit, so layout/cdac.py now derives the pitch, the plates,
+   the stripes, the straps and the tie rows from UNIT_SIDE. Every gap around a unit keeps its width,
+   so the coupling across it per um stays, and the edge widening and the shields need no change. A
+   redraw is then UNIT_SIDE in layout/cdac.py, UNIT_SIDE_UM in spice/gen_cdac.py and the lone unit of
+   array_weights (dac_mismatch has none). A scratch redraw at 2.6 um (not committed) passed DRC, LVS,
+   the strap fault and top_plate_parasitic (0.81% to 0.98%) in ``signoff run signoff/cdac.toml``, and
+   read a largest weight error of 0.0054 units at typical, 0.0049 at slow and 0.0059 at fast, on
+   capacitor 8 (``signoff sim`` weights on the scratch tree of 45a395e).
+
 Model
 -----
 
