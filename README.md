@@ -166,9 +166,11 @@ tone at the converter's own 500 ns period. The datasheet (`doc/datasheet.rst`) l
 and the run that sets it.
 
 The model's weights and top-plate parasitic come from the array with the switches and the comparator
-on it, stepped as a full-scale conversion steps it: the plates start about vcm ± 0.45 V and every
-capacitor moves them towards vcm, largest first, so the parasitic is the one that sets the gain at
-full scale. The sampler's pairs move after each sample and return as track rises, as in a conversion,
+on it. The weights are read at the comparator's trip point (`benches/trip_weights.sp`): each capacitor
+steps against the smaller ones and the dummy with the plates at vcm, so the plates barely move. The
+parasitic comes from the array stepped as a full-scale conversion steps it: the plates start about
+vcm ± 0.45 V and every capacitor moves them towards vcm, largest first, so the parasitic is the one
+that sets the gain at full scale. The weights bench holds each nominal weight within 0.02 units. The sampler's pairs move after each sample and return as track rises, as in a conversion,
 and both the sampler and the ramp time a sample by the track edge, on the simulator's own timepoints.
 
 ## Logic
