@@ -591,7 +591,12 @@ Stripe ends short of the end rows
    The largest weight error is now 0.0098 units at typical, 0.0090 at slow and 0.0107 at fast, on
    capacitor 7 (``signoff sim`` weights at 45a395e), against 0.039 in the same reading before. The top-plate parasitic
    fell to 1.65% to 1.96% (``signoff run signoff/cdac.toml`` at c8470e6), and DRC, LVS and the strap
-   fault stay clean and caught.
+   fault stay clean and caught. The shields add bottom-plate capacitance, so at slow_cold the first
+   DAC step now settles in 5.90 ns (5.62 ns before) and the plates in 10.78 ns (9.88 ns), against 20
+   and 16 ns (signoff sim settle at b15d1a8 and at 2969166). dac_mismatch at typical now reads a worst
+   of 0.1165 LSB rms over seeds 1 to 10 (0.089 before) and a unit sigma of 0.591% over 30 seeds
+   (0.548%), from signoff sim at b15d1a8. The extraction lists the units in another order, so each
+   seed draws its mismatch onto other units, while the shared wiring errors have become smaller.
 
 Geometry from the unit side
    The array is to be redrawn with a larger unit, so layout/cdac.py now derives the pitch, the plates,
