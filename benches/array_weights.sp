@@ -79,7 +79,7 @@ xbn0 bn0 bn0_source logic_drive
 
 * one unit alone, for its capacitance at the corner: 1 V/ns through it
 vunit unit_drive 0 pwl(0 0 1n 0 2n 1)
-xunit unit_drive unit_sense cap_cmim w=1.6u l=1.6u
+xunit unit_drive unit_sense cap_cmim w=3.5u l=3.5u
 vunit_sense unit_sense 0 0
 
 xarray topp topn bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vcm 0 cdac

@@ -20,7 +20,7 @@ xvss avss board_rail level=0
 xdvdd dvdd board_rail level={vdd}
 vprobe vddprobe 0 {vdd}
 
-* top plates, 2.1 pF each
+* top plates, 9.9 pF each
 * Inputs by cycle: -16 LSB, +0.5, -0.5, +16 LSB, -0.5, +0.5. Every small step follows
 * a decision of the other sign, so dec must flip, and each polarity is seen after both a large
 * and a small input of the other sign. Inputs move in the middle of the reset half cycle.
@@ -32,8 +32,8 @@ vsrcn srcn 0 pwl(0 {cm+large} {e2-10n} {cm+large} {e2-9.5n} {cm-small} {e3-10n} 
 + {e5-9.5n} {cm+small} {e6-10n} {cm+small} {e6-9.5n} {cm-small})
 xdrvp inp srcp analog_drive
 xdrvn inn srcn analog_drive
-xtopp inp 0 cap_cmim w=37.4u l=37.4u
-xtopn inn 0 cap_cmim w=37.4u l=37.4u
+xtopp inp 0 cap_cmim w=81u l=81u
+xtopn inn 0 cap_cmim w=81u l=81u
 
 * clocks, 26 MHz
 vclk clksrc 0 pulse(0 {vdd} {first-0.15n} 0.3n 0.3n {period/2-0.3n} {period})

@@ -28,8 +28,8 @@ vsrcp srcp 0 {vcm+step/2}
 vsrcn srcn 0 {vcm-step/2}
 xdrvp inp srcp analog_drive
 xdrvn inn srcn analog_drive
-xtopp inp 0 cap_cmim w=37.4u l=37.4u
-xtopn inn 0 cap_cmim w=37.4u l=37.4u
+xtopp inp 0 cap_cmim w=81u l=81u
+xtopn inn 0 cap_cmim w=81u l=81u
 vclk clksrc 0 pulse(0 {vdd} {first-0.15n} 0.3n 0.3n {period/2-0.3n} {period})
 xclk clk clksrc logic_drive
 xtran inp inn clk dec avdd avss comparator
@@ -40,8 +40,8 @@ vnoisep nsrcp 0 dc {vcm} ac 1
 vnoisen nsrcn 0 dc {vcm}
 xndrvp ninp nsrcp analog_drive
 xndrvn ninn nsrcn analog_drive
-xntopp ninp 0 cap_cmim w=37.4u l=37.4u
-xntopn ninn 0 cap_cmim w=37.4u l=37.4u
+xntopp ninp 0 cap_cmim w=81u l=81u
+xntopn ninn 0 cap_cmim w=81u l=81u
 vnclk nclksrc 0 {vdd}
 xnclk nclk nclksrc logic_drive
 xnoise ninp ninn nclk ndec avddn avssn comparator

@@ -18,13 +18,13 @@ xdvdd dvdd board_rail level={vdd}
 
 * Slow differential ramp over span around center at vcm. A coarse ramp of 2 mV a strobe finds the
 * trip point, and a fine one of 0.25 mV a strobe around it measures it. The top plates are each a
-* 2.1 pF cap_cmim, as the array presents them.
+* 9.9 pF cap_cmim, as the array presents them.
 vsrcp srcp 0 pwl(0 {vcm+(center-span/2)/2} {ramp_start} {vcm+(center-span/2)/2} {ramp_stop} {vcm+(center+span/2)/2})
 vsrcn srcn 0 pwl(0 {vcm-(center-span/2)/2} {ramp_start} {vcm-(center-span/2)/2} {ramp_stop} {vcm-(center+span/2)/2})
 xdrvp inp srcp analog_drive
 xdrvn inn srcn analog_drive
-xtopp inp 0 cap_cmim w=37.4u l=37.4u
-xtopn inn 0 cap_cmim w=37.4u l=37.4u
+xtopp inp 0 cap_cmim w=81u l=81u
+xtopn inn 0 cap_cmim w=81u l=81u
 
 * strobe at 26 MHz, and the flip-flop that registers dec on the falling edge
 vclk clksrc 0 pulse(0 {vdd} {first-0.15n} 0.3n 0.3n {period/2-0.3n} {period})

@@ -37,7 +37,7 @@ ROWS = 32
 
 # The unit's MIM side sets the rest of the unit. Every gap around a unit keeps its width as the
 # side changes, so the coupling across it per um, and with it the edge compensation below, stays.
-UNIT_SIDE = 1.6
+UNIT_SIDE = 3.5
 TOPMETAL1_MIN = 1.64  # width and space, TM1.a and TM1.b
 STRIPE_SPACE = 1.7
 ROW_GAP = 0.4
@@ -48,7 +48,8 @@ PLATE_HALF = MIM_HALF + 0.6
 PLATE_HALF_Y = (PITCH - ROW_GAP) / 2
 VMIM_HALF = 0.21
 RING_HALF = VMIM_HALF + 0.42
-STRIPE_END = PITCH - RING_HALF - TOPMETAL1_MIN
+# A stripe ends short of the dummy rows, by the ring's TopMetal1 space or by the space to their MIM (MIM.e).
+STRIPE_END = min(PITCH - RING_HALF - TOPMETAL1_MIN, PITCH - MIM_HALF - 0.6)
 VIA_HALF = 0.095
 STRAP_HALF = (PLATE_HALF - 0.15, 0.25)
 SHIELD_HALF = 0.35

@@ -4,7 +4,7 @@
 from pathlib import Path
 
 BITS = 9
-UNIT_SIDE_UM = 1.6
+UNIT_SIDE_UM = 3.5
 
 # cap_cmim at cap_typ: 1.5 fF/um2 of area and 0.04 fF/um of edge
 UNIT_FF = 1.5 * UNIT_SIDE_UM ** 2 + 0.04 * 4 * UNIT_SIDE_UM

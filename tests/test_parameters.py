@@ -11,7 +11,7 @@ from tests import test_readings
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-KIT_UNIT_SIGMA = 0.01 / np.sqrt(1.6 * 1.6)  # cap_cmim: 1 % over the square root of the area in um2
+KIT_UNIT_SIGMA = 0.01 / np.sqrt(3.5 * 3.5)  # cap_cmim: 1 % over the square root of the area in um2
 
 
 def typical_corner(folder):
