@@ -40,53 +40,54 @@ XMTP tie ramp_n avdd avdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd
 XCT tie avss cap_cmim w=3.6u l=3.6u $ 20 fF, keeps the edges of the ties' neighbours off the tie
 
 * boost capacitor and its charge
-XCB boost_top boost_bottom cap_cmim w=28u l=28u $ 1.2 pF, gate drive 0.9 avdd against the T's gate load
-XMCT boost_top gate avdd well sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ recharges within one clock
-XMCB boost_bottom reset avss avss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ holds the bottom near avss while the gate rises
+XCB boost_top boost_bottom cap_cmim w=61.3u l=61.3u $ 5.7 pF, gate drive 0.9 avdd against the T's gate load
+XMCT boost_top gate avdd well sg13_lv_pmos w=9.6u l=0.13u ng=1 ad=3.264p as=3.264p pd=19.88u ps=19.88u $ recharges within one clock
+XMCB boost_bottom reset avss avss sg13_lv_nmos w=28.8u l=0.13u ng=1 ad=9.792p as=9.792p pd=58.28u ps=58.28u $ holds the bottom near avss while the gate rises
 
 * well at the higher of avdd and the capacitor top
-XMWA well boost_top avdd well sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ catches the well when the top dips
-XMWB well avdd boost_top well sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ follows the top up
+XMWA well boost_top avdd well sg13_lv_pmos w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u $ catches the well when the top dips
+XMWB well avdd boost_top well sg13_lv_pmos w=9.6u l=0.13u ng=1 ad=3.264p as=3.264p pd=19.88u ps=19.88u $ follows the top up
 
 * boost loop
 * The pass gate turns off straight from track, ahead of the gate discharge, and on only after kick,
 * once the discharge is off. XMPO2 holds it at avdd until the kick has taken over, or the edges of
 * track and kick would lift it above avdd.
-XMTG gate pass boost_top boost_top sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ gate up within 1 ns
-XMIN boost_bottom gate vin avss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ lifts the capacitor within 1 ns
-XMPF pass gate boost_bottom avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds the pass gate on
-XMPK1 pass track pass_stack avss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ two-high stack, outruns XMPO2
-XMPK2 pass_stack kick boost_bottom avss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ two-high stack, outruns XMPO2
-XMPO pass track avdd avdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ overrides the hold of the pass gate
+XMTG gate pass boost_top boost_top sg13_lv_pmos w=9.6u l=0.13u ng=1 ad=3.264p as=3.264p pd=19.88u ps=19.88u $ gate up within 1 ns
+XMIN boost_bottom gate vin avss sg13_lv_nmos w=19.2u l=0.13u ng=1 ad=6.528p as=6.528p pd=39.08u ps=39.08u $ lifts the capacitor within 1 ns
+XMPF pass gate boost_bottom avss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds the pass gate on
+XMPK1 pass track pass_stack avss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ two-high stack, outruns XMPO2
+XMPK2 pass_stack kick boost_bottom avss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ two-high stack, outruns XMPO2
+XMPO pass track avdd avdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ overrides the hold of the pass gate
 XMPO2 pass delay avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ loses to the kick stack
 
 * gate discharge through two cascodes
 * The upper cascode's gate is the capacitor top, which falls with the gate, so its source follows
 * the gate a threshold down and no device of the stack sees more than about a threshold plus avdd/2.
-XMDU gate boost_top upper avss sg13_lv_nmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ wide, small overdrive as a follower
-XMDC upper avdd discharge avss sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ 4x XMD
-XMD discharge hold avss avss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ gate down in 0.3 ns
+XMDU gate boost_top upper avss sg13_lv_nmos w=76.8u l=0.13u ng=1 ad=26.11p as=26.11p pd=154.3u ps=154.3u $ wide, small overdrive as a follower
+XMDC upper avdd discharge avss sg13_lv_nmos w=57.6u l=0.13u ng=1 ad=19.58p as=19.58p pd=115.9u ps=115.9u $ 4x XMD
+XMD discharge hold avss avss sg13_lv_nmos w=14.4u l=0.13u ng=1 ad=4.896p as=4.896p pd=29.48u ps=29.48u $ gate down in 0.3 ns
 XMDH discharge hold avdd avdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds the stack off while tracking
-XCDS discharge avss cap_cmim w=3.6u l=3.6u $ 20 fF, keeps the hold edge from lifting the stack above avdd
+XCDS discharge avss cap_cmim w=7.9u l=7.9u $ 94 fF, keeps the hold edge from lifting the stack above avdd
 
 * T switch
 * The input device turns off a nanosecond after the one on the top plate, and slowly, so the channel
 * charge of both goes back to the input and the midpoint stays at the held input. A midpoint pushed
 * below the top plate would turn the top device back on.
-XRG gate gate_in avss rppd w=0.5u l=19u $ 10 kohm, 1 ns on the input device's gate
-XMS1 vin gate_in middle avss sg13_lv_nmos w=40u l=0.13u ng=1 ad=13.6p as=13.6p pd=80.68u ps=80.68u $ 30 ohm at slow_cold
-XMS2 middle gate top avss sg13_lv_nmos w=24u l=0.13u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u $ 50 ohm at slow_cold, narrow for leakage
-XCM middle avss cap_cmim w=16.3u l=16.3u $ 0.4 pF, keeps the gate edges off the midpoint
+XRG gate gate_in avss rppd w=0.5u l=4u $ 2.1 kohm, 1 ns on the input device's gate
+XMS1 vin gate_in middle avss sg13_lv_nmos w=192u l=0.13u ng=1 ad=65.28p as=65.28p pd=384.7u ps=384.7u $ 6 ohm at slow_cold
+XMS2 middle gate top avss sg13_lv_nmos w=48u l=0.13u ng=1 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ 25 ohm at slow_cold, narrow for leakage and kick
+XCM middle avss cap_cmim w=35.7u l=35.7u $ 1.9 pF, keeps the gate edges off the midpoint
 * The turn-off leaves the midpoint of a sample near avss about 28 mV below the top plate, which pair 5
 * has lifted, and at ff and 125 C the top device then leaks from the plate within the first clock.
-* Reset lifts the midpoint once the input device is off. A lift of 36 mV (25 fF) costs third harmonic
-* at fast_hot (-69.1 dBc), none costs droop (0.34 LSB), so the lift is set between the two.
-XCMK middle reset cap_cmim w=3.4u l=3.4u $ 18 fF, about 26 mV: -70.8 dBc and 0.066 LSB at fast_hot
-XMSM middle tie vcm avss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ sinks the leakage of XMS1
+* Reset lifts the midpoint once the input device is off. More lift costs third harmonic at fast_hot
+* and less costs droop (with a 57.6 um top device, 83 fF gave -83.8 dBc and 0.13 LSB, 106 fF gave
+* -80.4 dBc and 0.08 LSB), so the lift is set between the two.
+XCMK middle reset cap_cmim w=8u l=8u $ 97 fF: -81.7 dBc and 0.079 LSB at fast_hot
+XMSM middle tie vcm avss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ sinks the leakage of XMS1
 
 * tie of capacitor 5
-XMT1 top gate tie_mid avss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ only bot5 wiring to charge
-XMT2 tie_mid gate bot5 avss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ only bot5 wiring to charge
+XMT1 top gate tie_mid avss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ only bot5 wiring to charge
+XMT2 tie_mid gate bot5 avss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ only bot5 wiring to charge
 XMTM tie_mid tie vcm avss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ min size, sinks the leakage of XMT2
 
 * estimated wire loads

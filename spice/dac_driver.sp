@@ -1,16 +1,20 @@
 * dac_driver: bottom-plate driver of one capacitor pair, vrefp, avss or boosted vcm
 .subckt dac_driver hi lo rel outp outn vrefp vcm avdd avss weight=1
 
-* sizes that follow the bit weight
-.param wp={max(0.6e-6, weight*8e-6/256)}
-.param wn={max(0.3e-6, weight*3e-6/256)}
-.param wcm={max(0.45e-6, weight*6e-6/256)}
-.param wsh={max(0.15e-6, weight*4e-6/256)}
+* sizes that follow the bit weight, set for capacitor 8 of 256 units of 18.9 fF
+* The rail switches scale with the unit at 0.7 of its area, which keeps the plates within 16 ns at
+* slow_cold. The short and vcm switches scale in full, so that the return and the release of pair 5
+* settle as before. The gate drivers keep their former widths, since wider ones load the
+* break-before-make node and push the driver delay past 1.5 ns at slow.
+.param wp={max(0.6e-6, weight*27.2e-6/256)}
+.param wn={max(0.3e-6, weight*10.2e-6/256)}
+.param wcm={max(0.45e-6, weight*28.8e-6/256)}
+.param wsh={max(0.15e-6, weight*19.2e-6/256)}
 .param wdrv={max(0.3e-6, weight*1.2e-6/256)}
 .param wxor={max(0.3e-6, weight*0.8e-6/256)}
 .param wpull={max(0.6e-6, 0.6e-6*(8e-15 + wsh*2.3e-9)/10e-15)}
-.param wbst={max(0.5e-6, weight*1.5e-6/256)}
-.param wwell={max(1.5e-6, weight*1e-6/256)}
+.param wbst={max(0.5e-6, weight*5.1e-6/256)}
+.param wwell={max(1.5e-6, weight*3.4e-6/256)}
 .param cboost={0.85*(6e-15 + 2*wcm*2.3e-9 + 2*wbst*1.5e-9)}
 .param sboost={sqrt(cboost/1.5e-3)}
 .param rdir={min(25e3, 0.45e-9/((wp+wn)*2.3e-9))}
@@ -26,7 +30,7 @@ XMXIP move hi lo avdd sg13_lv_pmos w={wxor} l=0.13u ng=1 ad={wxor*0.34e-6} as={w
 XMXIN move hi lo_n avss sg13_lv_nmos w={wxor} l=0.13u ng=1 ad={wxor*0.34e-6} as={wxor*0.34e-6} pd={2*(wxor+0.34e-6)} ps={2*(wxor+0.34e-6)} $ rail enables off within 0.2 ns
 
 * rail enables, late on and early off
-XMGNN go_n move avss avss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ slow fall, break before make
+XMGNN go_n move avss avss sg13_lv_nmos w=0.9u l=0.5u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ slow fall, break before make, rails on within 1.3 ns at slow
 XMGNP go_n move avdd avdd sg13_lv_pmos w={2*wdrv} l=0.13u ng=1 ad={2*wdrv*0.34e-6} as={2*wdrv*0.34e-6} pd={2*(2*wdrv+0.34e-6)} ps={2*(2*wdrv+0.34e-6)} $ fast rise
 XMGON go go_n avss avss sg13_lv_nmos w={wdrv} l=0.13u ng=1 ad={wdrv*0.34e-6} as={wdrv*0.34e-6} pd={2*(wdrv+0.34e-6)} ps={2*(wdrv+0.34e-6)} $ fast fall
 XMGOP go go_n avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ min size
@@ -53,8 +57,8 @@ XRDP dir_p lo avss rppd w=0.5u l={rdir*0.5e-6/260} $ about 0.45 ns with the swit
 XRDN dir_n lo_n avss rppd w=0.5u l={rdir*0.5e-6/260} $ about 0.45 ns with the switch gates
 
 * plate switches through the shared rails
-XMPEN rail_p go_n vrefp avdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*(wp+0.34e-6)} ps={2*(wp+0.34e-6)} $ series pair, capacitor 8 within 1 mV in 8 ns at slow_cold
-XMNEN rail_n go avss avss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*(wn+0.34e-6)} ps={2*(wn+0.34e-6)} $ series pair, capacitor 8 within 1 mV in 8 ns at slow_cold
+XMPEN rail_p go_n vrefp avdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*(wp+0.34e-6)} ps={2*(wp+0.34e-6)} $ series pair, capacitor 8 within 1 mV in 12 ns at slow_cold
+XMNEN rail_n go avss avss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*(wn+0.34e-6)} ps={2*(wn+0.34e-6)} $ series pair, capacitor 8 within 1 mV in 12 ns at slow_cold
 XMPP outp dir_p rail_p avdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*(wp+0.34e-6)} ps={2*(wp+0.34e-6)} $ series pair
 XMNP outp dir_p rail_n avss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*(wn+0.34e-6)} ps={2*(wn+0.34e-6)} $ series pair
 XMPN outn dir_n rail_p avdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*(wp+0.34e-6)} ps={2*(wp+0.34e-6)} $ series pair
