@@ -36,10 +36,13 @@ xtran inp inn clk dec avdd avss comparator
 xload dec 0 cparasitic c=8f
 
 * held copy for .noise
+* The noise is referred to the comparator's pins, so the held copy's inputs hang on their sources
+* through 1 ohm. Behind the 50 ohm drive the top plates' 9.9 pF put a pole at 320 MHz, and above it
+* the referred spectrum rises as fast as the integrator's weight falls, up to the end of the sweep.
 vnoisep nsrcp 0 dc {vcm} ac 1
 vnoisen nsrcn 0 dc {vcm}
-xndrvp ninp nsrcp analog_drive
-xndrvn ninn nsrcn analog_drive
+rndrvp ninp nsrcp 1
+rndrvn ninn nsrcn 1
 xntopp ninp 0 cap_cmim w=81u l=81u
 xntopn ninn 0 cap_cmim w=81u l=81u
 vnclk nclksrc 0 {vdd}
