@@ -354,6 +354,77 @@ Sampler at the converter's own rate
    input). Weighted by their capacitors, their return accounts for -3.6 of the -4.0 mV/V^3 that
    the held value gains in hold.
 
+Switch at the 3.5 um unit
+   The switch was first scaled with the array: every device that charges the top plates, the boost
+   capacitor or the gate by 4.8 (the unit's area ratio), the midpoint capacitor and its kick with it,
+   the gate resistor down by 4.8 to keep 1 ns, and the tie of capacitor 5 and the pass-gate stack by 2.
+   On a scratch 3.5 um array the sampler then read -80.45 dBc at fast_hot (-74.94 at 1.6 um) and
+   -77.38 dBc at fast, but the hold bench read 0.244 LSB at fast_hot against 0.1. The N top plate,
+   back near avss after the return, leaked towards its tied midpoint at 0.063 LSB/ns (1.2 uA), twice
+   the 1.6 um rate for its capacitance, and the hold bench's line through its two readings takes that
+   slope back to the return. A narrower top device (XMS2) lowers both the leak and the kick, and the
+   midpoint kick (XCMK) sets the trade between droop and third harmonic as before. Scratch runs of the
+   sampler and the hold bench at fast_hot and fast, all with the other devices as above:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - XMS2 (um)
+        - XCMK (fF)
+        - THD fast_hot (dBc)
+        - THD fast (dBc)
+        - droop fast_hot (LSB)
+      * - 115
+        - 83
+        - -80.45
+        - -77.38
+        - 0.244
+      * - 115
+        - 62
+        - -81.18
+        - -77.42
+        - 0.349
+      * - 115
+        - 115
+        - -74.67
+        - -77.27
+        - 0.101
+      * - 86
+        - 83
+        - -83.20
+        - -79.50
+        - 0.197
+      * - 72
+        - 83
+        - -83.68
+        - -80.87
+        - 0.165
+      * - 58
+        - 83
+        - -83.77
+        - -82.51
+        - 0.129
+      * - 58
+        - 97
+        - -81.42
+        - -82.49
+        - 0.097
+      * - 58
+        - 105
+        - -80.37
+        - -82.49
+        - 0.081
+      * - 48
+        - 97
+        - -81.67
+        - -84.01
+        - 0.079
+
+   The switch keeps XMS2 at 48 um (2 times its 1.6 um width) and XCMK at 97 fF. The sampler then reads
+   -81.61, -80.87, -80.74, -84.01 and -81.67 dBc at typical, slow, slow_cold, fast and fast_hot.
+   These runs used a scratch 3.5 um array drawn by hand from the 1.6 um script, before the redraw
+   with the mended weights.
+
 Driver
 ------
 
@@ -510,6 +581,19 @@ Boost handed back to avdd at slow_cold
    now missed at slow, fast and fast_hot. At slow the third harmonic is unchanged (-79.39 dBc) and
    the loss is in the other harmonics, which is not analysed yet.
 
+Drivers at the 3.5 um unit
+   With the 1.6 um drivers on a scratch 2.7 um array, the plates took 21.1 ns to settle at slow_cold
+   against 16 ns. Every width scaled by the area ratio met that (10.0 ns) but gave 1.85 ns of driver
+   delay, and keeping the gate drivers at their old widths still gave 1.60 ns. The rail enables turn
+   on through a slow fall of go_n (XMGNN, 0.3 um by 0.5 um, for break before make), and that node
+   now drives gates 2 to 3 times wider. On a scratch 3.5 um array, with the rail switches at 3.4 times
+   their widths, the driver delay at slow read 1.48 ns with a 0.6 um XMGNN and 1.26 ns with 0.9 um.
+   The short and vcm switches then scale in full (4.8 times), which brought the return at fast_hot
+   from 8.9 to 6.9 ns. On the committed array the settle bench reads at most 10.8 ns for the first
+   step, 14.2 ns for the plates (slow) and 1.35 ns of driver delay (slow), from ``signoff sim`` settle
+   at each corner on the tree of 03d9b27. driver_stress at fast went from 1.353 to 1.372 V, still out
+   of reach.
+
 Conversion bench and what it rules out
    The conversion bench (a scratch deck, not kept) converted 13 DC levels over ±0.96 V with the decisions forced to the ideal MCS
    sequence and rebuilds each unquantized code from the residue at the last comparison. At typical it
@@ -607,6 +691,15 @@ Geometry from the unit side
    the strap fault and top_plate_parasitic (0.81% to 0.98%) in ``signoff run signoff/cdac.toml``, and
    read a largest weight error of 0.0054 units at typical, 0.0049 at slow and 0.0059 at fast, on
    capacitor 8 (``signoff sim`` weights on the scratch tree of 45a395e).
+
+MIM space at the stripe ends
+   The first redraw at 3.5 um failed DRC with 64 MIM.e errors (TopMetal1 within 0.6 um of a MIM),
+   one at each end of every active stripe. The stripe end was set by the ring's TopMetal1 space
+   alone, which at 1.6 and 2.6 um also kept the end rows' MIM clear, but with a 1.75 um MIM half
+   side it left 0.52 um. A stripe now ends at the nearer of the two limits. The array then passed
+   ``signoff run signoff/cdac.toml`` (DRC, LVS, the strap fault and top_plate_parasitic) and read
+   a largest weight error of 0.0058 units at typical, 0.0053 at slow and 0.0064 at fast
+   (``signoff sim`` weights on the tree of 521190e).
 
 Model
 -----
@@ -747,8 +840,10 @@ Stretch SFDR at the 1.6 um unit
    there (72.6 dBc at 12 um), so the sampler must be held at -80 dBc. If the corners whose sampler is
    already below -80 dBc keep their fitted terms, 2.7 um is enough (fast_hot 73.04, slow 73.14 dBc).
    Note that the seeds lie about 8% under the kit's 0.625%. Scaled up to it at each corner, the errors
-   would need 3.8 um (a scratch run of the same functions). The array is still drawn with the 1.6 um
-   unit.
+   would need 3.8 um (a scratch run of the same functions). We kept 3.5 um, since the model's own
+   mismatch runs, and with them sfdr_stretch in CI, draw from the kit's mismatch sections and not
+   from the 1% rule. The array is now drawn with the 3.5 um unit (see "MIM space at the stripe ends"
+   under Array).
 
    Power was estimated, not simulated. Scaling the avdd part (25.1 uW, switches, comparator and driver
    boosts) and the vrefp part (2.9 uW) of the 69.09 uW at typical (CI run of ef1886a) by the area

@@ -80,7 +80,7 @@ XCM middle avss cap_cmim w=35.7u l=35.7u $ 1.9 pF, keeps the gate edges off the 
 * The turn-off leaves the midpoint of a sample near avss about 28 mV below the top plate, which pair 5
 * has lifted, and at ff and 125 C the top device then leaks from the plate within the first clock.
 * Reset lifts the midpoint once the input device is off. More lift costs third harmonic at fast_hot
-* and less costs droop (with a 57.6 um top device, 83 fF gave -83.8 dBc and 0.13 LSB, 106 fF gave
+* and less costs droop (with a 57.6 um top device, 83 fF gave -83.8 dBc and 0.13 LSB, 105 fF gave
 * -80.4 dBc and 0.08 LSB), so the lift is set between the two.
 XCMK middle reset cap_cmim w=8u l=8u $ 97 fF: -81.7 dBc and 0.079 LSB at fast_hot
 XMSM middle tie vcm avss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ sinks the leakage of XMS1
