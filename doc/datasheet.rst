@@ -9,7 +9,7 @@ designed for the phase-current channels of a motor-drive chip. It runs from one 
 code at the input is about 2.02 mV (see Transfer).
 
 The input is sampled onto the top plates of two binary cap_cmim arrays (511 units and a dummy a side,
-2.1 pF) through bootstrapped switches. The arrays use merged-capacitor switching. Every bottom plate
+9.7 pF) through bootstrapped switches. The arrays use merged-capacitor switching. Every bottom plate
 starts at vcm, the first decision needs no DAC step, and after each decision the two bottom plates of
 one capacitor move in opposite directions, one to vrefp and the other to avss. The comparator's input
 common mode therefore stays at that of the input. Capacitor 5 holds no input charge, which leaves the
@@ -38,10 +38,10 @@ Block diagram
    * - Block
      - Contents
    * - bootstrap_switch
-     - Bootstrapped NMOS T switch (two series devices, midpoint tied to vcm in hold), 1.2 pF boost
+     - Bootstrapped NMOS T switch (two series devices, midpoint tied to vcm in hold), 5.7 pF boost
        capacitor, and the tie that shorts capacitor 5 while tracking
    * - cdac
-     - Both halves, 256 to 1 units and a dummy, 1.6 um x 1.6 um cap_cmim units in partial common
+     - Both halves, 256 to 1 units and a dummy, 3.5 um x 3.5 um cap_cmim units in partial common
        centroid with a shielded top plate, drawn and extracted
    * - dac_driver
      - One three-level driver for each capacitor pair (30 MOS), vcm pass gates boosted to about

@@ -48,6 +48,15 @@ Noise bench mechanics
    must be copied across plots with ``set`` before the noise plot is read. The bench first runs a
    transient to 76 ns to find the integrating operating point.
 
+Noise referred through the bench's drive
+   With the benches' top plates raised to the 3.5 um array's 9.9 pF, comparator_noise at fast_hot went
+   from 0.118 to 0.175 LSB rms with the comparator unchanged. ``.noise`` refers the output to the held
+   copy's input source, which sat behind the 50 ohm drive, and with 9.9 pF that puts a pole at
+   320 MHz. Above it the referred spectrum rises as fast as the integrator's weight falls, so the
+   integral grew with the sweep's upper end. The held copy's inputs now hang on their sources through
+   1 ohm, and the estimate reads 0.114 LSB at fast_hot (``signoff sim`` comparator_noise on the tree
+   of 03d9b27, with each input resistor).
+
 Whole converter
 ---------------
 
