@@ -363,6 +363,154 @@ Sampler at the converter's own rate
    input). Weighted by their capacitors, their return accounts for -3.6 of the -4.0 mV/V^3 that
    the held value gains in hold.
 
+Third harmonic at ff from the top device's turn-off
+   The sampler read -80.19, -82.35, -79.15, -77.92 and -74.94 dBc of THD at typical, slow, slow_cold,
+   fast and fast_hot (CI run of ef1886a), against the -80 dBc that the stretch SFDR needs. We split
+   the held samples by source in scratch copies of the sign-off's run deck of ``signoff sim
+   signoff/sar_adc.toml sampler`` at commit 2969166, with a zero-volt source in series with each of
+   the two devices that touch the top plate (the top device XMS2 and the tie XMT1). Each held value
+   is the plate's lag behind the source at the track edge, plus its moves over the first nanosecond
+   (the boosted gate's fall), from 1 ns to the read (pair 5's release, the midpoint kick and any
+   conduction of the off top device). Each move is split again into the charge that came through
+   the two devices, over 2.2 pF, and the rest, which is pair 5's bottom plate acting through its
+   capacitor. The third harmonic is linear in the samples, so the pieces add. In units of 1e-4 of
+   the tone (the part in phase with a static cubic, negative for compression):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Piece
+        - fast_hot
+        - fast
+        - slow_cold
+      * - tracking, plate against source at the edge
+        - -0.41
+        - +0.04
+        - -0.17
+      * - gate fall, 0 to 1 ns
+        - -1.43
+        - -1.56
+        - -1.11
+      * - 1 ns to the read
+        - +0.07
+        - +0.29
+        - +0.26
+      * - held value (dBc)
+        - -1.78 (-75.0)
+        - -1.22 (-77.9)
+        - -1.02 (-79.4)
+      * - charge through the top device, whole hold
+        - -1.76
+        - -1.29
+        - -0.70
+
+   The charge through the two devices accounts for the plate's move in hold within 0.2e-4 at each
+   corner, so the plate keeps the charge that the switch leaves on it and the deck's shunts take
+   nothing that shows. The midpoint kick nets to nothing after the first nanosecond. Without it the
+   off top device adds +2.4e-4 there (HD3 -80.3 dBc, but THD -77.1 dBc from the fifth harmonic), so
+   the kick does its job and does not set the figure. What sets it is the top device's own channel
+   charge. At fast_hot it leaves the plate 9 mV low for a sample near avss and 17 mV low near 1 V.
+   A lone copy of the top device (80 ohm and 0.4 pF on the midpoint, 2.2 pF on the plate, the gate
+   ramped to avss in 0.3 ns) gives the same pedestal, with a third order of -2.9 mV/V^3. With the
+   gate ramped to -0.3 V instead, that falls to -0.33 mV/V^3, and at half the width to
+   -0.59 mV/V^3. At 125 C a sample near avss ends with the gate at its source, and part of the
+   pedestal flows back from the midpoint while the gate settles. The larger the pedestal, the more
+   flows back. At -40 C the share of the channel charge that reaches the plate still depends on the
+   input, because the gate's fall rate does.
+
+   Scratch runs of that deck with the switch changed, THD in dBc at fast_hot unless named:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - THD (dBc)
+        - Note
+      * - none
+        - -74.89, fast -77.90, slow_cold -79.20
+        - the sign-off gives -74.94 and -79.15
+      * - top device's gate through 10 kohm, input device's through 20 kohm
+        - -78.37
+        - the turn-off instant now moves with the input (0.8e-4 in quadrature), and the kick no
+          longer balances
+      * - the same with 5 and 10 kohm
+        - -73.61
+        -
+      * - discharge device XMD 1 um (slower fall)
+        - -71.96
+        - the gate's tail near avss lasts longer
+      * - XMD 1 and 1.5 um, plus 6 um on delay_n
+        - -73.53, -73.95
+        - a slow ramp then a hard pull-down
+      * - XMD 6 um
+        - -76.73, fast -82.86, slow_cold -79.41
+        - 1.3375 V of stress and 0.0829 V of junction at fast with 40 fF on the discharge node
+      * - XMD 6 um with XMDC 24 um, XMD 9 um with XMDC 24 um
+        - -76.32, -76.98
+        - the stack is no longer the limit
+      * - XMD 6 um, midpoint capacitor 1.2 pF with a 54 fF kick
+        - -74.72, fast -83.16
+        - the kick overshoots
+      * - XMD 6 um, top device 16 um, input device 56 um
+        - -82.44, slow_cold -81.89
+        - 115.8 ohm at slow
+      * - top device 19 um, input device 80 um, boost capacitor 1.63 pF, well follower 1.5 um
+        - -82.15
+        - 0.12 LSB of droop. With a 21 fF kick -79.69 dBc, with 24 fF -78.23 dBc and 0.079 LSB
+      * - top device 19 um, input device 60 um, boost capacitor 1.45 pF, well follower 1.5 um
+        - -79.00
+        - 0.086 LSB of droop
+      * - the same with XMD 6 um and 80 fF on the discharge node
+        - -79.40, fast -83.13
+        - 0.083 LSB of droop, 0.097 LSB with a 16 fF kick
+
+   The top device is now 19 um and the input device 60 um, so the input device takes on-resistance
+   that the top device gives up. The boost capacitor grows to 1.45 pF for the input device's gate,
+   and the well follower shrinks to 1.5 um, because with a larger capacitor and the 2 um follower the
+   switch bench read 0.083 to 0.096 V of junction forward bias at fast, against 0.082 V before. XMD
+   is 6 um for a sharper gate fall, with 80 fF on its drain so that the hold edge lifts it less
+   than before. The midpoint tie is 2 um for the wider input device's leakage. The kick stays at
+   18 fF, because 16 fF leaves only 0.003 LSB of the droop row. At commit e1314e6 (``signoff sim``
+   at each corner):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Before (CI run of ef1886a)
+        - After
+      * - sampler THD, typical / slow / slow_cold
+        - -80.19 / -82.35 / -79.15 dBc
+        - -83.09 / -83.76 / -80.71 dBc
+      * - sampler THD, fast / fast_hot
+        - -77.92 / -74.94 dBc
+        - -83.14 / -79.40 dBc
+      * - switch_ron, worst (slow)
+        - 88.9 ohm
+        - 94.5 ohm
+      * - hold, fast_hot
+        - 0.062 LSB
+        - 0.083 LSB
+      * - switch_stress, fast
+        - 1.335 V
+        - 1.332 V
+      * - switch_junction, fast
+        - 0.082 V
+        - 0.082 V (0.0818 against 0.0821)
+      * - dac_settling, worst (slow)
+        - 6.21 ns
+        - 6.19 ns
+      * - driver_release_settling, worst (slow_cold)
+        - 11.57 ns
+        - 11.63 ns
+
+   So sampler_margin, now at -80 dBc, is met at four corners and missed at fast_hot by 0.6 dB. There
+   the top device's charge is still the largest piece, and the plate's lag at the edge adds to it
+   (-0.42e-4, mostly at the input pin behind its 50 ohm source). A narrower top device needs more gate drive, and a larger boost
+   capacitor pushes the capacitor top further ahead of the well (the switch_junction row). A smaller
+   kick would trade the rest against the droop row. These sizes were not kept, because the switch
+   was then scaled for the 3.5 um array (next note), which moved every corner below -80 dBc.
+
 Switch at the 3.5 um unit
    The switch was first scaled with the array: every device that charges the top plates, the boost
    capacitor or the gate by 4.8 (the unit's area ratio), the midpoint capacitor and its kick with it,
