@@ -6,7 +6,7 @@ sg13_lv devices only. It converts at 2 MS/s from a 26 MHz clock, 13 cycles a con
 designed for the phase-current channels of a motor-drive chip. It runs from one 1.2 V supply (1.08 to
 1.32 V, on separate analog and logic pins) over -40 to 125 C. The SoC supplies a 1.0 V reference and a
 0.5 V common mode, so the full scale is 2.0 Vpp differential. One LSB of the DAC is 1.953 mV, and one
-code at the input is about 2.02 mV (see Transfer).
+code at the input is about 2.07 mV (see Transfer).
 
 The input is sampled onto the top plates of two binary cap_cmim arrays (511 units and a dummy a side,
 9.7 pF) through bootstrapped switches. The arrays use merged-capacitor switching. Every bottom plate
@@ -146,9 +146,10 @@ Transfer
 Capacitor 5 holds no input charge, so the input reaches the top plates scaled by (C_t - 32)/C_t while
 every DAC step is scaled by 1/C_t, where C_t is the 512 units of a side plus its top-plate parasitic.
 ±1.0 V therefore spans about 960 codes with an ideal array (32 to 992), and a little more with the
-parasitic, which shrinks the DAC steps more than the input. The codes left beyond ±1.0 V are the
+parasitic, which shrinks the DAC steps more than the input. The 3.5 um array's parasitic is only about
+7 units, so ±1.0 V spans about 967 codes (28 to 995 at typical). The codes left beyond ±1.0 V are the
 over-range that the comparator's untrimmed offset and the parasitic use. A full-scale tone is about
-0.3 dB below one that spans all 1024 codes (0.56 dB with an ideal array), and the model's SNDR and
+0.5 dB below one that spans all 1024 codes (0.56 dB with an ideal array), and the model's SNDR and
 SFDR carry that loss.
 
 The ramp bench gives the transfer at each corner:
@@ -202,7 +203,7 @@ How each figure is made:
   difference. The ramp and power decks start from ``uic`` with the rails' board and pin nodes at
   their levels and carry no large gmin or rshunt, which would drain the top plates through the
   array's internal nodes. The ramp holds the top plates' common mode from the sixth strobe to the
-  last of each conversion to 0.05 LSB (project row top_plate_drift, at most 0.007 LSB in this run).
+  last of each conversion to 0.05 LSB (project row top_plate_drift, at most 0.005 LSB in this run).
 - sndr, sfdr, dnl and inl come from the model (below), worst of 40 mismatch seeds. SNDR and SFDR use
   a coherent 2.0 Vpp tone at 995.1 kHz (bin 1019 of 2048 at 2 MS/s), and DNL and INL the histogram
   of a slow ramp 5% past both ends of the code range.
@@ -220,24 +221,17 @@ Known limitations
 -----------------
 
 On the near-Nyquist tone (875 kHz at 0.98 of full scale, 16 conversions) the whole converter's held
-samples read -81.1 dBc of THD at typical and -76.7 dBc at fast_hot, and its unquantized codes -73.9
-and -75.9 dBc (transistors, extracted array). At typical the extracted array's systematic weights add
-the difference: the model over the same inputs reads -73.0 dBc with the measured weights (this run)
-and -80.0 dBc with nominal ones (the model rerun outside CI on the ramp run of 346913c at typical,
-whose figures match this run's). The model follows the transistors there within 0.012 LSB rms at
-typical and 0.048 LSB rms at fast_hot, so its SNDR and SFDR rows carry both terms. The tone's
-converted THD is open against the project's -76 dBc until the weights are made nominal in layout.
+samples read -81.0 dBc of THD at typical and -81.3 dBc at fast_hot, and its unquantized codes -79.5
+and -80.0 dBc (transistors, extracted array). The model follows the transistors there within
+0.003 LSB rms at typical and 0.017 LSB rms at fast_hot, so its SNDR and SFDR rows carry the same
+terms.
 
-These project rows are not met in the same run either (transistors, extracted array where the bench
-holds it, and the model for the stretch row), and are open on the sign-off's pending list:
-
-- At 1.32 V and -40 C (fast), one device of the sampling switch sees 1.335 V and one of the drivers
-  1.353 V between its terminals, against 1.32 V, and a junction in each is forward-biased by up to
-  0.08 V (switch) and 0.17 V (driver). The avdd pin itself rings to 1.325 V through its bond wire at
-  the start of each track phase. Three attempts each are recorded in signoff/attempts.
-- The sampler reads -74.9 dBc of THD at fast_hot against the project's -76 dBc margin (-77.9 to
-  -82.4 dBc at the other corners).
-- The stretch SFDR of 72 dBc is not reached at any corner (68.8 to 70.4 dBc, model).
+These project rows are not met in the same run (transistors, extracted array where the bench holds
+it), and are open on the sign-off's pending list. At 1.32 V and -40 C (fast), one device of the
+sampling switch sees 1.370 V and one of the drivers 1.372 V between its terminals, against 1.32 V,
+and a junction in each is forward-biased by up to 0.08 V (switch) and 0.17 V (driver). The avdd pin
+itself rings to 1.325 V through its bond wire at the start of each track phase. Three attempts each
+are recorded in signoff/attempts. With the 1.6 um array the figures were 1.335 V and 1.353 V.
 
 Model
 -----
@@ -299,15 +293,15 @@ the same run as the results.
    * - Supply
      - Power at typical (uW)
    * - avdd (switches, comparator, driver boosts)
-     - 25.1
+     - 32.0
    * - dvdd (logic, and the gate leakage of the 150 pF decap)
-     - 41.1
+     - 41.5
    * - vrefp (reference charge)
-     - 2.9
+     - 9.8
    * - vcm
-     - -0.05
+     - 0.09
    * - total
-     - 69.1
+     - 83.5
 
 Plots
 -----

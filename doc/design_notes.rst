@@ -919,6 +919,17 @@ CI past 45 minutes with the model
    once a corner. That cache was later removed, since a run taken from another bench is not that
    bench's own simulation, and each command now makes its own block runs.
 
+CI past 45 minutes at the 3.5 um unit
+   With the 3.5 um array, `.ci/run` took 3,209 s after installation on a clean clone of 37324b7
+   (2,336 s for the converter's rows and 818 s for the planted faults), against 2,619 s at the last
+   landing. The machine is CPU-bound: summing the logged runs gives roughly 18,000 s of CPU over the
+   8 cores. The larger switches and drivers made the transients slower (the fast_hot tone 1,012 s of
+   CPU against 883 s, the model bench's block runs 501 to 610 s a corner against 391 to 492 s, and
+   each dac_mismatch seed about 100 s of wall time in CI against about 87 s of CPU before), and the trip-point weights add one short run to every model command and
+   three weights runs. The sampler deck alone is made 20 times (its own bench, the model, the ramp's
+   model and the fault's model, at five corners). Nothing has been cut yet, so CI stays over 45
+   minutes.
+
 Stretch SFDR at the 1.6 um unit
    The model's worst SFDR over 40 seeds reads 68.8 to 70.4 dBc over the corners at the 1.6 um unit,
    against 72 dBc on the stretch row (CI run of ef1886a). Three terms add near Nyquist: the sampler's
@@ -1000,7 +1011,8 @@ Stretch SFDR at the 1.6 um unit
    would need 3.8 um (a scratch run of the same functions). We kept 3.5 um, since the model's own
    mismatch runs, and with them sfdr_stretch in CI, draw from the kit's mismatch sections and not
    from the 1% rule. The array is now drawn with the 3.5 um unit (see "MIM space at the stripe ends"
-   under Array).
+   under Array). In CI on a clean clone of 37324b7 the model reads 74.05 dBc at slow and 74.39 to
+   74.94 dBc elsewhere, and the power is 83.5 uW at typical.
 
    Power was estimated, not simulated. Scaling the avdd part (25.1 uW, switches, comparator and driver
    boosts) and the vrefp part (2.9 uW) of the 69.09 uW at typical (CI run of ef1886a) by the area

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, and again after the first
 whole converter ran. Each row below is a failing case that held for the plan, with what we changed and
 the run or test that shows it. Rows marked "open" are on the sign-off's pending list. A third round,
-after every locked row had a figure, ran the converter near Nyquist, and a fourth checked the solver
-options of the whole-converter decks. Each has its own table below.
+after every locked row had a figure, ran the converter near Nyquist, a fourth checked the solver
+options of the whole-converter decks, and a fifth the redraw with a 3.5 um unit. Each has its own
+table below.
 
 .. list-table::
    :header-rows: 1
@@ -269,3 +270,49 @@ the specification.
        sampler's 1e12, whose effect is given beside it
      - option lines of the decks, hold row
 
+A 3.5 um unit for the stretch SFDR
+----------------------------------
+
+The fifth round read the specification and a summary of the change to a 3.5 um unit (sizes, scaling
+rules, the figures of the first CI run after it and the CI time), and worked each case by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The sign-off took about 51 minutes against the 45 minutes set for this work and the 30 that the
+       specification aims at. The listed runs need more CPU than 8 cores give in 30 minutes even with
+       perfect packing
+     - serious
+     - Open. Sharing a block run between benches would cut the sampler's 20 runs to 5, but every bench
+       and command makes its own runs, so that is not done. The time is measured and given in the README
+     - README, CI time
+   * - Both stress rows at fast got worse (switch 1.335 to 1.370 V, driver 1.353 to 1.372 V), more than
+       a bootstrap's own ratio can explain
+     - moderate
+     - Wider reset and kick inverters brought the switch to 1.340 V but cost 4 to 6 dB of sampler THD
+       at every corner, so they were not kept. The rows stay out of reach with the new figures
+     - switch and settle at fast, signoff/pending
+   * - The boost capacitors draw about 1.4 pC from avdd a conversion, 69 mV on the 20 pF decoupling if
+       no bond-wire current helps, near the first comparison
+     - moderate
+     - None. The power bench reads avdd within 0.43 mV of its level at every comparator strobe at typical,
+       and the ramp converts within 0.30 LSB at slow_cold
+     - power (avdd_strobe_mv), ramp at every corner
+   * - With the parasitic down to 7 units, capacitor 5's margin leaves about 24 unused codes at each end,
+       which costs 0.42 dB of SNDR against 0.19 dB before
+     - minor
+     - None. The margin also covers an untrimmed offset of 46 mV, and the cost is in the model's SNDR
+       (worst 60.47 dB against 57.5 and the stretch 59.5)
+     - sndr and sndr_stretch, the ramp's end codes
+   * - The first step draws 1.23 pC from vrefp, a 41 mV dip on 30 pF, which a plate figure read
+       against the local vrefp would hide
+     - minor
+     - None. dac_settling reads the first step at the top plates of the extracted array with the bench's
+       board, bond wire and decoupling in place, at most 10.79 ns against 20 ns. The redrawn array
+       passed DRC, LVS and top_plate_parasitic
+     - dac_settling at every corner, ``signoff run signoff/cdac.toml``

@@ -3,11 +3,14 @@
 A fully differential 10-bit successive-approximation ADC with merged-capacitor switching, for the
 phase-current channels of a motor-drive chip. It runs from one 1.2 V supply (1.08 to 1.32 V) over
 -40 to 125 C, with sg13_lv devices only. The bench supplies a 1.0 V reference and a 0.5 V common mode,
-so the full scale is 2.0 Vpp differential. One LSB of the DAC is 1.953 mV, and ±1.0 V spans about 990
-codes, so one code at the input is about 2.02 mV (the datasheet gives the transfer at each corner). A
+so the full scale is 2.0 Vpp differential. One LSB of the DAC is 1.953 mV, and ±1.0 V spans about 967
+codes, so one code at the input is about 2.07 mV (the datasheet gives the transfer at each corner). A
 conversion takes 13 cycles of a 26 MHz clock.
 
 The input is sampled onto the top plates of two binary cap_cmim arrays through bootstrapped T switches.
+Each array has 511 units of 3.5 um by 3.5 um and a dummy (9.7 pF a side). The unit is sized so that
+the kit's capacitor mismatch leaves the stretch SFDR of 72 dBc 1 dB of margin at every corner (design
+notes, "Stretch SFDR at the 1.6 um unit").
 Every bottom plate starts at vcm, so the first decision needs no DAC step, and after each decision the
 two bottom plates of one capacitor move in opposite directions (one to vrefp, the other to avss). The
 top-plate common mode therefore stays at the input's. Capacitor 5 is tied across while tracking and
@@ -29,66 +32,67 @@ before it closes them onto vcm.
 
 ## Results
 
-Every figure below is from the sign-off run in CI on a clean clone of commit ef1886a, 2026-12-26
+Every figure below is from the sign-off run in CI on a clean clone of commit 37324b7, 2026-12-26
 (`.ci/run`, which runs `signoff run signoff/cdac.toml` and `signoff run signoff/sar_adc.toml`). The
 datasheet (`doc/datasheet.rst`) gives every locked row at every corner. "Worst" is the worst corner of
 the row's corners. Transistor figures are simulated from the hand-written netlists; wherever a bench
 holds the array, the array is its layout extraction. Model figures are the worst of 40 mismatch seeds.
-Code errors are in output codes (about 2.02 mV at the input), and noise, offset, droop and weights in
+Code errors are in output codes (about 2.07 mV at the input), and noise, offset, droop and weights in
 the DAC's LSB of 1.953 mV.
 
 | Row | Limit | Result | Corners | Simulated as |
 |---|---|---|---|---|
-| power | at most 250 uW | 69.1 uW: analog 25.1, logic 41.1, vrefp 2.9, vcm -0.05 | typical | transistors, logic as transistors |
-| converts_typical | at most 1 LSB | 0.48 LSB, end codes 16 and 1008 at -1.0 and +1.0 V | typical | transistors, logic in co-simulation |
-| converts | at most 1 LSB | worst 0.50 LSB (fast); typical 0.48, slow 0.11, slow_cold 0.11, fast_hot 0.08 | all five | transistors, logic in co-simulation |
-| model_agreement | at most 1 LSB | 1 LSB at typical, slow, slow_cold and fast, 0 at fast_hot | all five | model against transistors |
-| sndr | at least 57.5 dB | worst 60.10 dB (fast_hot); typical 60.33 | all five | model |
-| sfdr | at least 66 dBc | worst 68.82 dBc (fast_hot); typical 69.59 | all five | model |
-| dnl | at most 0.6 LSB | worst 0.36 LSB (slow) | all five | model |
-| inl | at most 1.0 LSB | worst 0.52 LSB (fast_hot) | all five | model |
-| sndr_stretch | at least 59.5 dB | met, worst 60.10 dB | all five | model |
-| sfdr_stretch | at least 72 dBc | missed, 68.82 to 70.36 dBc | all five | model |
-| sampler_thd | at most -70 dBc | worst -74.94 dBc (fast_hot); typical -80.19 | all five | transistors, extracted array |
-| dac_settling | at most 20 ns | worst 6.21 ns (slow); typical 4.73 | all five | transistors, extracted array |
-| comparator_noise | at most 0.25 LSB rms | worst 0.128 LSB rms (fast, 125 C) | all five at 125 C | transistors, estimate from .noise |
+| power | at most 250 uW | 83.5 uW: analog 32.0, logic 41.5, vrefp 9.8, vcm 0.09 | typical | transistors, logic as transistors |
+| converts_typical | at most 1 LSB | 0.30 LSB, end codes 28 and 995 at -1.0 and +1.0 V | typical | transistors, logic in co-simulation |
+| converts | at most 1 LSB | worst 0.46 LSB (fast_hot); typical 0.30, slow 0.30, slow_cold 0.30, fast 0.40 | all five | transistors, logic in co-simulation |
+| model_agreement | at most 1 LSB | 0 LSB at every corner | all five | model against transistors |
+| sndr | at least 57.5 dB | worst 60.47 dB (fast_hot); typical 60.87 | all five | model |
+| sfdr | at least 66 dBc | worst 74.05 dBc (slow); typical 74.86 | all five | model |
+| dnl | at most 0.6 LSB | worst 0.17 LSB (slow) | all five | model |
+| inl | at most 1.0 LSB | worst 0.25 LSB (fast_hot) | all five | model |
+| sndr_stretch | at least 59.5 dB | met, worst 60.47 dB | all five | model |
+| sfdr_stretch | at least 72 dBc | met, worst 74.05 dBc (slow); 74.39 to 74.94 elsewhere | all five | model |
+| sampler_thd | at most -70 dBc | worst -80.67 dBc (slow_cold); typical -81.69 | all five | transistors, extracted array |
+| dac_settling | at most 20 ns | worst 10.79 ns (slow_cold); typical 8.36 | all five | transistors, extracted array |
+| comparator_noise | at most 0.25 LSB rms | worst 0.121 LSB rms (fast, 125 C) | all five at 125 C | transistors, estimate from .noise |
 | logic_bench, logic_bench_length | no failure, at least 1,024 conversions | 0 failures in 1,682 conversions | | RTL in Icarus |
 | logic_reset | no unknown output | 0 | | RTL and netlist in Icarus |
 | flow_routing, flow_setup, flow_hold | no violation, no negative slack | 0 violations, setup slack 0.49 ns, hold slack 0.12 ns | slow and fast Liberty | OpenROAD |
-| top_plate_drift (project) | at most 0.05 LSB | worst 0.0068 LSB (fast); 0.0018 to 0.0033 elsewhere | all five | transistors, logic in co-simulation |
-| tone_held_thd (project) | at most -76 dBc | -81.07 dBc (typical), -76.73 dBc (fast_hot) | typical, fast_hot | transistors, logic in co-simulation |
-| tone_converted_thd (project) | at most -76 dBc | -73.87 dBc (typical), -75.86 dBc (fast_hot) (open) | typical, fast_hot | transistors, logic in co-simulation |
-| tone_model_rms (project) | at most 0.1 LSB rms | 0.0115 (typical), 0.0479 (fast_hot) | typical, fast_hot | model against transistors |
-| tone_model_diff (project) | at most 1 LSB | 1 (typical), 1 (fast_hot) | typical, fast_hot | model against transistors |
-| sampler_margin (project) | at most -76 dBc | worst -74.94 dBc (fast_hot, open); -77.92 to -82.35 elsewhere | all five | transistors, extracted array |
+| top_plate_drift (project) | at most 0.05 LSB | worst 0.0049 LSB (fast); 0.0032 to 0.0039 elsewhere | all five | transistors, logic in co-simulation |
+| tone_held_thd (project) | at most -76 dBc | -80.99 dBc (typical), -81.31 dBc (fast_hot) | typical, fast_hot | transistors, logic in co-simulation |
+| tone_converted_thd (project) | at most -76 dBc | -79.46 dBc (typical), -80.04 dBc (fast_hot) | typical, fast_hot | transistors, logic in co-simulation |
+| tone_model_rms (project) | at most 0.1 LSB rms | 0.0032 (typical), 0.0169 (fast_hot) | typical, fast_hot | model against transistors |
+| tone_model_diff (project) | at most 1 LSB | 0 (typical), 1 (fast_hot) | typical, fast_hot | model against transistors |
+| sampler_margin (project) | at most -80 dBc | worst -80.67 dBc (slow_cold); -80.77 to -84.05 elsewhere | all five | transistors, extracted array |
+| weight_error_units (project) | at most 0.02 units | 0.0058 (typical), 0.0053 (slow), 0.0064 (fast) | typical, slow, fast | extracted array, schematic switches and comparator |
 | first_code_after_reset (project) | conversion 2 | 2 | typical | transistors, logic in co-simulation |
 | comparator_delay (project) | at most 15 ns | 12.84 ns | slow_cold | transistors |
-| transistor_logic (project) | at most 1 LSB | 0.04 LSB over three conversions | typical | transistors, logic as transistors |
-| comparator_offset (project) | sigma at most 3 LSB | 1.39 LSB (typical), 1.04 LSB (slow_cold), 12 seeds | typical, slow_cold | transistors |
-| dac_mismatch (project) | at most 0.12 LSB rms, every seed | worst 0.089 LSB rms of 10 seeds | typical | transistor drivers, extracted array |
-| dac_unit_sigma (project) | 0.50% to 0.75% | 0.548%, mean of 30 seeds | typical | extracted array |
-| switch_ron (project) | at most 100 ohm | worst 88.9 ohm (slow); fast 44.5 | all five | transistors |
-| hold (project) | at most 0.1 LSB | 0.062 LSB | fast_hot | transistors, extracted array |
-| tie_leak (project) | at most 1000 pA | 0.00005 pA | fast_hot | transistors |
-| switch_stress (project) | at most 1.32 V | 1.335 V (open, three attempts recorded) | fast | transistors, extracted array |
-| switch_junction (project) | at most 0 V | 0.082 V forward (open, three attempts recorded) | fast | transistors, extracted array |
-| driver_stress (project) | at most 1.32 V | 1.353 V (open, three attempts recorded) | fast | transistors, extracted array |
-| driver_junction (project) | at most 0 V | 0.166 V forward (open, three attempts recorded) | fast | transistors, extracted array |
-| driver_delay (project) | at most 1.5 ns | worst 1.13 ns (slow) | all five | transistors, extracted array |
-| driver_plate_settling (project) | at most 16 ns | 9.88 ns | slow_cold | transistors, extracted array |
-| driver_release_delay (project) | at least 1 ns | 1.81 ns | fast | transistors |
-| driver_release_settling (project) | at most 19 ns | worst 11.57 ns (slow_cold) | all five | transistors, extracted array |
-| top_plate_parasitic (array) | at most 2.5% | 1.90% typical, 1.75% slow, 2.08% fast; DRC clean, LVS match | typical, slow, fast | layout extraction |
+| transistor_logic (project) | at most 1 LSB | 0.29 LSB over three conversions | typical | transistors, logic as transistors |
+| comparator_offset (project) | sigma at most 3 LSB | 1.39 LSB (typical), 1.05 LSB (slow_cold), 12 seeds | typical, slow_cold | transistors |
+| dac_mismatch (project) | at most 0.12 LSB rms, every seed | worst 0.035 LSB rms of 10 seeds | typical | transistor drivers, extracted array |
+| dac_unit_sigma (project) | 0.229% to 0.343% | 0.263%, mean of 30 seeds | typical | extracted array |
+| switch_ron (project) | at most 100 ohm | worst 32.2 ohm (slow); fast 16.4 | all five | transistors |
+| hold (project) | at most 0.1 LSB | 0.077 LSB | fast_hot | transistors, extracted array |
+| tie_leak (project) | at most 1000 pA | 0.0003 pA | fast_hot | transistors |
+| switch_stress (project) | at most 1.32 V | 1.370 V (open, three attempts recorded) | fast | transistors, extracted array |
+| switch_junction (project) | at most 0 V | 0.083 V forward (open, three attempts recorded) | fast | transistors, extracted array |
+| driver_stress (project) | at most 1.32 V | 1.372 V (open, three attempts recorded) | fast | transistors, extracted array |
+| driver_junction (project) | at most 0 V | 0.167 V forward (open, three attempts recorded) | fast | transistors, extracted array |
+| driver_delay (project) | at most 1.5 ns | worst 1.35 ns (slow) | all five | transistors, extracted array |
+| driver_plate_settling (project) | at most 16 ns | 13.19 ns | slow_cold | transistors, extracted array |
+| driver_release_delay (project) | at least 1 ns | 1.80 ns | fast | transistors |
+| driver_release_settling (project) | at most 19 ns | worst 9.99 ns (slow_cold) | all five | transistors, extracted array |
+| top_plate_parasitic (array) | at most 2.5% | 0.59% typical, 0.54% slow, 0.65% fast; DRC clean, LVS match | typical, slow, fast | layout extraction |
 
 The ramp and model commands measured the CPU time of each ngspice run they made (the operating system's
-count for that child) in the same run. The ramp's transistor runs took 469 s at typical, 431 s at slow,
-501 s at slow_cold, 510 s at fast and 411 s at fast_hot, and its near-Nyquist tone another 1,035 s at
-typical and 883 s at fast_hot. The block runs that the ramp command makes for its model took 339 to 405
-s a corner, and the model bench's own block runs 391 to 492 s a corner. The power run took 1,197 s of
-CPU in a plain ngspice rerun of the deck of commit 0c60125 outside CI. The three planted faults of the
-converter (the boost capacitor of the sampling switch bypassed, two bit capacitors swapped in the
-array's port list, and each decision registered into the wrong driver pair) failed switch_ron, dnl and
-logic_bench in the same CI run, and the array's strap fault failed LVS, as they must.
+count for that child) in the same run. The ramp's transistor runs took 510 s at typical, 473 s at slow,
+551 s at slow_cold, 547 s at fast and 430 s at fast_hot, and its near-Nyquist tone another 1,177 s at
+typical and 1,012 s at fast_hot. The block runs that the ramp command makes for its model took 373 to
+486 s a corner, and the model bench's own block runs 501 to 610 s a corner. The power run took 2,121 s
+of wall time in the same run, beside the others. The three planted faults of the converter (the boost
+capacitor of the sampling switch bypassed, two bit capacitors swapped in the array's port list, and
+each decision registered into the wrong driver pair) failed switch_ron, dnl and logic_bench in the same
+CI run, and the array's strap fault failed LVS, as they must.
 
 ## Setup and use
 
@@ -105,10 +109,10 @@ make plots RUN="..."                                       # datasheet plots and
 `make ramp` synthesises the logic, compiles it for co-simulation, draws the array and runs the ramp
 bench at typical. It prints each code with its sampled input, the largest code error after a best-fit
 gain and offset, the top plates' drift and the tone's figures, and judges the rows of the ramp bench.
-Like `signoff sim`, it exits non-zero on any missed row, pending or not. On a fresh clone of commit
-b28fdc1 with an empty HOME it met every row of the ramp at typical but tone_converted_thd (-73.87 dBc
-against -76 dBc, open), and so ended with make's error on that row. Its longest run, the tone beside
-the ramp, took 1,020 s of CPU there, the ramp's transient 424 s and the model's block runs 331 s.
+Like `signoff sim`, it exits non-zero on any missed row, pending or not. The same ramp at typical,
+run by `signoff sim signoff/sar_adc.toml ramp --corner typical` on the tree of commit faa6a45, met
+every row of the ramp bench. Its longest run, the tone beside the ramp, took 1,036 s of CPU there, the
+ramp's transient 467 s and the model's block runs 398 s.
 `make test` is what CI runs
 (`.ci/run` installs the packages first). `make plots` reads the run folders that the last
 `signoff run signoff/sar_adc.toml` left in `build/signoff/sar_adc/spec` and writes the datasheet's
@@ -193,29 +197,25 @@ extraction and its top-plate parasitic. Only a last line of SIGNOFF PASS is sign
 open the run ends in SIGNOFF OPEN, and `signoff/pending` lists each open row with its best figure and
 reason.
 
-In CI on this machine (8 cores), `.ci/run` took 2,696 s (44.9 minutes) after installation for the
+In CI on this machine (8 cores), `.ci/run` took 3,209 s (53.5 minutes) after installation for the
 whole of `make test`: pytest, the array's sign-off and the converter's sign-off, on a clean clone of
-commit 3faf552 on 2026-12-26, with an empty HOME and ../shared beside it. Its values.csv is the same as
-that of the run of ef1886a behind the results above, which took 2,782 s while a `make ramp` on a fresh
-clone shared the machine for its first 25 minutes. The converter's sign-off spent 2,010 s on its rows
-and 628 s on the planted faults, whose model fault makes every block run of the model bench again at
-five corners. The power run comes first in the lock, so it starts first. The margin to 45 minutes is
-a few seconds. The last landing took 2,242 s, and of what was added since, the 20 more seeds of the
-unit sigma alone are about 1,740 s of CPU (about 87 s a seed).
+commit 37324b7 on 2026-12-26, with an empty HOME and ../shared beside it. That is over the 45 minutes
+set for this work and the specification's aim of 30 minutes. The converter's sign-off spent 2,336 s on
+its rows and 818 s on the planted faults, whose model fault makes every block run of the model bench
+again at five corners. The last landing took 2,619 s. Since then the larger array's switches and
+drivers have made the transistor runs slower (the fast_hot tone 1,012 s of CPU against 883 s, the
+model bench's block runs 501 to 610 s a corner against 391 to 492 s), and the weights bench and the
+trip-point reading add short runs (design notes, "CI past 45 minutes at the 3.5 um unit").
 
 ## What is not built or not met
 
-- tone_converted_thd is open, with its figures in `signoff/pending`. At typical the extracted array's
-  systematic weights set it (the model reads the same harmonic with the measured weights and none with
-  nominal ones), and at fast_hot the sampler's own held term. Making the weights nominal in layout is
-  the next work.
-- Not met, with their best figures and reasons in `signoff/pending`: sampler_margin at fast_hot
-  (against -76 dBc), and the four stress and junction rows at fast (switch_stress 1.335 V,
-  switch_junction 0.082 V, driver_stress 1.353 V, driver_junction 0.166 V), each with three attempts
-  recorded in `signoff/attempts` as out_of_reach. The avdd pin itself rings to 1.325 V at fast.
-- dac_mismatch is judged on seeds 1 to 10, as before. The bench now runs 30 seeds for the unit sigma,
-  and seed 13 of those gives 0.155 LSB rms against that row's 0.12 LSB (design notes, "Ten seeds too
-  few for the unit sigma").
+- Not met, with their best figures and reasons in `signoff/pending`: the four stress and junction
+  rows at fast (switch_stress 1.370 V, switch_junction 0.083 V, driver_stress 1.372 V,
+  driver_junction 0.167 V), each with three attempts recorded in `signoff/attempts` as out_of_reach.
+  The 3.5 um array's larger switches and drivers moved both stress figures up from 1.335 V and
+  1.353 V. The avdd pin itself rings to 1.325 V at fast.
+- dac_mismatch is judged on seeds 1 to 10. Over the 30 seeds that the bench runs for the unit sigma,
+  the worst reads 0.037 LSB rms in the same CI run.
 - No block but the array is drawn; the switch, drivers, comparator and decap are simulated from their
   netlists.
 - The logic testbench does not catch a reset synchroniser cut to one flip-flop: it asks only that
@@ -234,7 +234,7 @@ unit sigma alone are about 1,740 s of CPU (about 87 s a seed).
 | layout/ | gdstk script that draws the array into `build/layout/cdac.gds` |
 | benches/ | ngspice decks, their post scripts, the ramp, model and logic commands and the co-simulation wrapper |
 | model/ | converter model, its parameter runs, spectrum, linearity and capacitor-weight code |
-| sizing/ | gm/ID and delay table generators and the generated tables |
+| sizing/ | gm/ID and delay table generators and the generated tables, and the unit capacitor's model sweep (`make unit_capacitor`) |
 | signoff/ | locked limits copy, the two sign-off configurations, the pending list and the records of the attempts on the rows out of reach |
 | tests/ | pytest tests, their cases and the planted faults |
 | doc/ | datasheet, its results table and plots (written by `doc/plots.py`), design review table and design notes |
