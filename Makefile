@@ -44,10 +44,12 @@ ramp: rtl layout
 plots: layout
 	$(PYTHON) doc/plots.py --run "$(RUN)"
 
-# model SFDR against the unit side, from the model.json of every corner under MODEL_RUNS
+# model SFDR against the unit side, from the model.json of every corner under MODEL_RUNS, made on an
+# array of RECORDED_SIDE um units
 MODEL_RUNS ?= build/signoff/sar_adc/spec/model
+RECORDED_SIDE ?= 3.5
 unit_capacitor:
-	$(PYTHON) sizing/unit_capacitor.py $(MODEL_RUNS)
+	$(PYTHON) sizing/unit_capacitor.py $(MODEL_RUNS) --recorded-side $(RECORDED_SIDE)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -937,8 +937,8 @@ Stretch SFDR at the 1.6 um unit
    seeds fit to a unit sigma of 0.575% to 0.583%. The sampler's third harmonic adds in phase with the
    mismatch spur. With the weights made nominal, we picked the unit as the smallest square, in 0.1 um
    steps, that reads at least 73 dBc at every corner with the sampler's second and third order scaled
-   together to an HD3 of exactly -80 dBc. ``make unit_capacitor`` converts the model bench's tone over
-   the same 40 seeds, with each seed's weight errors scaled by 1.6 um over the side and every other
+   together to an HD3 of exactly -80 dBc. ``make unit_capacitor RECORDED_SIDE=1.6`` converts the model
+   bench's tone over the same 40 seeds, with each seed's weight errors scaled by 1.6 um over the side and every other
    parameter as measured at the corner, including kT/C and the parasitic in units. The records came
    from scratch runs of ``signoff sim`` model at each corner on commit 2969166, whose figures equal
    those of the CI run.

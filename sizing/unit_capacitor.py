@@ -15,7 +15,6 @@ sys.path.insert(0, str(ROOT))
 from benches import model as model_bench  # noqa: E402
 from model import converter, linearity, metrics  # noqa: E402
 
-PRESENT_SIDE_UM = 1.6
 SIDE_STEP_UM = 0.1
 SAMPLER_HD3_DBC = -80.0
 TARGET_SFDR_DBC = 73.0
@@ -45,11 +44,15 @@ def load_run(path):
     return Run(parameters, seeds, errors, offsets)
 
 
-def error_scale(side_um):
-    """Kit sigma goes as one over the root of the area, so as one over the side of a square unit."""
-    if not np.isfinite(side_um) or side_um <= 0:
-        raise ValueError(f"the unit side must be a positive length, got {side_um}")
-    return PRESENT_SIDE_UM / side_um
+def error_scale(side_um, recorded_um):
+    """Kit sigma goes as one over the root of the area, so as one over the side of a square unit.
+
+    recorded_um is the unit side of the array whose mismatch runs gave the weight errors.
+    """
+    for length in (side_um, recorded_um):
+        if not np.isfinite(length) or length <= 0:
+            raise ValueError(f"a unit side must be a positive length, got {length}")
+    return recorded_um / side_um
 
 
 def nominal(parameters):
@@ -79,7 +82,7 @@ def tone_figures(parameters, seed):
     return metrics.sndr_db(codes, model_bench.TONE_BIN), metrics.sfdr_dbc(codes, model_bench.TONE_BIN)
 
 
-def worst_at_side(run, side_um, sampler_dbc=None):
+def worst_at_side(run, side_um, recorded_um, sampler_dbc=None):
     """Worst SNDR and SFDR over the run's seeds, nominal weights with the seeds' errors scaled to the side.
 
     sampler_dbc=None keeps the sampler's terms as fitted at the corner.
@@ -87,7 +90,7 @@ def worst_at_side(run, side_um, sampler_dbc=None):
     base = nominal(run.parameters)
     if sampler_dbc is not None:
         base = sampler_held_at(base, sampler_dbc)
-    scale = error_scale(side_um)
+    scale = error_scale(side_um, recorded_um)
     figures = [tone_figures(model_bench.seeded_parameters(base, scale * errors, offset), seed)
                for seed, errors, offset in zip(run.seeds, run.weight_errors, run.offsets_v)]
     sndr, sfdr = np.array(figures).T
@@ -106,7 +109,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs="?", default=ROOT / "build" / "signoff" / "sar_adc" / "spec" / "model",
                         type=Path, help="a folder holding CORNER/model.json from the model bench")
-    parser.add_argument("--largest", default=3.0, type=float, help="largest side tried, um")
+    parser.add_argument("--recorded-side", required=True, type=float,
+                        help="unit side of the array whose model runs are read, um")
+    parser.add_argument("--largest", type=float, help="largest side tried, um (default 1.4 um above the recorded side)")
     parser.add_argument("--corners", nargs="+", default=CORNERS, choices=CORNERS)
     arguments = parser.parse_args()
 
@@ -118,13 +123,15 @@ def main():
         measured = sampler_hd3_dbc(run.parameters)
         print(f"{corner}: sampler HD3 {measured:.1f} dBc as fitted")
 
-    steps = int(round((arguments.largest - PRESENT_SIDE_UM) / SIDE_STEP_UM))
-    sides = [round(PRESENT_SIDE_UM + step * SIDE_STEP_UM, 1) for step in range(steps + 1)]
+    recorded = arguments.recorded_side
+    largest = arguments.largest if arguments.largest is not None else recorded + 1.4
+    steps = int(round((largest - recorded) / SIDE_STEP_UM))
+    sides = [round(recorded + step * SIDE_STEP_UM, 1) for step in range(steps + 1)]
     held, fitted = {}, {}
     print("side_um sampler    " + " ".join(f"{corner:>15s}" for corner in runs) + "   (worst SFDR dBc / SNDR dB)")
     for side in sides:
         for label, sampler, table in (("-80 dBc", SAMPLER_HD3_DBC, held), ("fitted", None, fitted)):
-            table[side] = {corner: worst_at_side(run, side, sampler) for corner, run in runs.items()}
+            table[side] = {corner: worst_at_side(run, side, recorded, sampler) for corner, run in runs.items()}
             cells = " ".join(f"{sfdr:7.2f} /{sndr:6.2f}" for sndr, sfdr in table[side].values())
             print(f"{side:7.1f} {label:9s} {cells}")
 

@@ -24,14 +24,14 @@ def heavy_msb_errors(units=0.5):
 # error scale
 
 def test_errors_halve_at_twice_the_side():
-    assert unit_capacitor.error_scale(3.2) == pytest.approx(0.5)
-    assert unit_capacitor.error_scale(1.6) == pytest.approx(1.0)
+    assert unit_capacitor.error_scale(3.2, 1.6) == pytest.approx(0.5)
+    assert unit_capacitor.error_scale(1.6, 1.6) == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("side", [0.0, -1.6, float("nan")])
 def test_side_must_be_a_positive_length(side):
     with pytest.raises(ValueError):
-        unit_capacitor.error_scale(side)
+        unit_capacitor.error_scale(side, 1.6)
 
 
 def test_nominal_weights_are_powers_of_two():
@@ -72,24 +72,24 @@ def test_ideal_converter_gives_the_quantizer_spurs():
 
 def test_weight_errors_shrink_with_the_side():
     # half an LSB on capacitor 8 at 1.6 um brings the SFDR down to about 68 dBc
-    at_present = unit_capacitor.worst_at_side(ideal_run(heavy_msb_errors()), 1.6)
+    at_present = unit_capacitor.worst_at_side(ideal_run(heavy_msb_errors()), 1.6, 1.6)
     assert at_present[1] == pytest.approx(68.16, abs=0.1)
-    assert unit_capacitor.worst_at_side(ideal_run(heavy_msb_errors()), 3.2) == \
-        pytest.approx(unit_capacitor.worst_at_side(ideal_run(heavy_msb_errors(0.25)), 1.6))
+    assert unit_capacitor.worst_at_side(ideal_run(heavy_msb_errors()), 3.2, 1.6) == \
+        pytest.approx(unit_capacitor.worst_at_side(ideal_run(heavy_msb_errors(0.25)), 1.6, 1.6))
 
 
 def test_worst_at_side_starts_from_nominal_weights():
     run = ideal_run()
     skewed = dataclasses.replace(run.parameters, bit_weights_units=tuple(2.0 ** np.arange(9) + np.eye(9)[8] * 0.5))
-    assert unit_capacitor.worst_at_side(dataclasses.replace(run, parameters=skewed), 1.6) == \
-        pytest.approx(unit_capacitor.worst_at_side(run, 1.6))
+    assert unit_capacitor.worst_at_side(dataclasses.replace(run, parameters=skewed), 1.6, 1.6) == \
+        pytest.approx(unit_capacitor.worst_at_side(run, 1.6, 1.6))
 
 
 def test_sampler_at_minus_80_costs_sfdr():
     fitted = dataclasses.replace(converter.ideal_parameters(), third_order_per_v2=-7e-4)
     run = dataclasses.replace(ideal_run(), parameters=fitted)
-    _, as_fitted = unit_capacitor.worst_at_side(run, 1.6)
-    _, held = unit_capacitor.worst_at_side(run, 1.6, -80.0)
+    _, as_fitted = unit_capacitor.worst_at_side(run, 1.6, 1.6)
+    _, held = unit_capacitor.worst_at_side(run, 1.6, 1.6, -80.0)
     assert as_fitted < held < 78.62
 
 
