@@ -284,7 +284,7 @@ rules, the figures of the first CI run after it and the CI time), and worked eac
      - Severity
      - Fix
      - Covered by
-   * - The sign-off took about 51 minutes against the 45 minutes set for this work and the 30 that the
+   * - CI took 53.5 minutes against the 45 minutes that the project holds it to and the 30 that the
        specification aims at. The listed runs need more CPU than 8 cores give in 30 minutes even with
        perfect packing
      - serious
