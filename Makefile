@@ -30,7 +30,7 @@ array:
 
 layout: build/layout/cdac.gds
 
-build/layout/cdac.gds: layout/cdac.py
+build/layout/cdac.gds: layout/cdac.py spice/gen_cdac.py
 	$(PYTHON) layout/cdac.py
 
 tables:

@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
 """Draws both halves of the unit-capacitor array as build/layout/cdac.gds (top cell cdac)."""
 
+import sys
 from pathlib import Path
 
 import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from spice.gen_cdac import UNIT_SIDE_UM  # noqa: E402
 OUTPUT = ROOT / "build" / "layout" / "cdac.gds"
 
 # kit layers (layer, datatype), from the KLayout technology of ihp-sg13g2
@@ -37,7 +41,7 @@ ROWS = 32
 
 # The unit's MIM side sets the rest of the unit. Every gap around a unit keeps its width as the
 # side changes, so the coupling across it per um, and with it the edge compensation below, stays.
-UNIT_SIDE = 3.5
+UNIT_SIDE = UNIT_SIDE_UM  # the netlist's unit, so that LVS and the drawing agree
 TOPMETAL1_MIN = 1.64  # width and space, TM1.a and TM1.b
 STRIPE_SPACE = 1.7
 ROW_GAP = 0.4

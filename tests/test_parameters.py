@@ -7,11 +7,12 @@ import numpy as np
 import pytest
 
 from model import parameters, runs
+from spice.gen_cdac import UNIT_SIDE_UM
 from tests import test_readings
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-KIT_UNIT_SIGMA = 0.01 / np.sqrt(3.5 * 3.5)  # cap_cmim: 1 % over the square root of the area in um2
+KIT_UNIT_SIGMA = 0.01 / np.sqrt(UNIT_SIDE_UM * UNIT_SIDE_UM)  # cap_cmim: 1 % over the square root of the area in um2
 
 
 def typical_corner(folder):
