@@ -75,7 +75,7 @@ XCDS discharge avss cap_cmim w=7.9u l=7.9u $ 94 fF, keeps the hold edge from lif
 * below the top plate would turn the top device back on.
 XRG gate gate_in avss rppd w=0.5u l=4u $ 2.1 kohm, 1 ns on the input device's gate
 XMS1 vin gate_in middle avss sg13_lv_nmos w=192u l=0.13u ng=1 ad=65.28p as=65.28p pd=384.7u ps=384.7u $ 6 ohm at slow_cold
-XMS2 middle gate top avss sg13_lv_nmos w=48u l=0.13u ng=1 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ 25 ohm at slow_cold, narrow for leakage and kick
+XMS2 middle gate top avss sg13_lv_nmos w=48u l=0.13u ng=1 ad=16.32p as=16.32p pd=96.68u ps=96.68u $ 25 ohm at slow_cold, narrow for leakage and turn-off charge
 XCM middle avss cap_cmim w=35.7u l=35.7u $ 1.9 pF, keeps the gate edges off the midpoint
 * The turn-off leaves the midpoint of a sample near avss about 28 mV below the top plate, which pair 5
 * has lifted, and at ff and 125 C the top device then leaks from the plate within the first clock.

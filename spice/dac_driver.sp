@@ -5,7 +5,7 @@
 * The rail switches scale with the unit at 0.7 of its area, which keeps the plates within 16 ns at
 * slow_cold. The short and vcm switches scale in full, so that the return and the release of pair 5
 * settle as before. The gate drivers keep their former widths, since wider ones load the
-* break-before-make node and push the driver delay past 1.5 ns at slow.
+* break-before-make node and push the driver delay past 1.5 ns at slow_cold.
 .param wp={max(0.6e-6, weight*27.2e-6/256)}
 .param wn={max(0.3e-6, weight*10.2e-6/256)}
 .param wcm={max(0.45e-6, weight*28.8e-6/256)}
