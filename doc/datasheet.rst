@@ -222,7 +222,7 @@ Known limitations
 
 On the near-Nyquist tone (875 kHz at 0.98 of full scale, 16 conversions) the whole converter's held
 samples read -81.0 dBc of THD at typical and -81.3 dBc at fast_hot, and its unquantized codes -79.5
-and -80.0 dBc (transistors, extracted array). The model follows the transistors there within
+and -80.0 dBc (transistors, extracted array, the sign-off run in CI of 37324b7). The model follows the transistors there within
 0.003 LSB rms at typical and 0.017 LSB rms at fast_hot, so its SNDR and SFDR rows carry the same
 terms.
 
@@ -231,7 +231,8 @@ it), and are open on the sign-off's pending list. At 1.32 V and -40 C (fast), on
 sampling switch sees 1.370 V and one of the drivers 1.372 V between its terminals, against 1.32 V,
 and a junction in each is forward-biased by up to 0.08 V (switch) and 0.17 V (driver). The avdd pin
 itself rings to 1.325 V through its bond wire at the start of each track phase. Three attempts each
-are recorded in signoff/attempts. With the 1.6 um array the figures were 1.335 V and 1.353 V.
+are recorded in signoff/attempts. With the 1.6 um array the figures were 1.335 V and 1.353 V (CI run
+of ef1886a).
 
 Model
 -----
