@@ -582,6 +582,15 @@ Switch at the 3.5 um unit
    These runs used a scratch 3.5 um array drawn by hand from the 1.6 um script, before the redraw
    with the mended weights.
 
+Wider reset and kick inverters
+   On the committed 3.5 um array switch_stress read 1.370 V at fast, as Vgd of the reset inverter's
+   NMOS, whose output now drives the 29 um bottom-reset device. Widening that inverter to 6 um, the
+   pass-gate hold device to 2 um and the kick inverter to 2 and 4 um brought it to 1.340 V, but the
+   sampler then read -76.46 to -77.77 dBc at typical, slow, fast and fast_hot and -74.99 dBc at
+   slow_cold (``signoff sim`` sampler on the tree of faa6a45 with those widths), because the reset
+   edge sets the midpoint lift. The inverters keep their 1.6 um widths, and switch_stress stays out
+   of reach at 1.370 V.
+
 Driver
 ------
 
