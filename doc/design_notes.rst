@@ -587,7 +587,7 @@ Wider reset and kick inverters
    NMOS, whose output now drives the 29 um bottom-reset device. Widening that inverter to 6 um, the
    pass-gate hold device to 2 um and the kick inverter to 2 and 4 um brought it to 1.340 V, but the
    sampler then read -76.46 to -77.77 dBc at typical, slow, fast and fast_hot and -74.99 dBc at
-   slow_cold (``signoff sim`` sampler on the tree of faa6a45 with those widths), because the reset
+   slow_cold (``signoff sim`` sampler on the tree of 03d9b27 with those widths), because the reset
    edge sets the midpoint lift. The inverters keep their 1.6 um widths, and switch_stress stays out
    of reach at 1.370 V.
 
