@@ -231,8 +231,15 @@ it), and are open on the sign-off's pending list. At 1.32 V and -40 C (fast), on
 sampling switch sees 1.370 V and one of the drivers 1.372 V between its terminals, against 1.32 V,
 and a junction in each is forward-biased by up to 0.08 V (switch) and 0.17 V (driver). The avdd pin
 itself rings to 1.325 V through its bond wire at the start of each track phase. Three attempts each
-are recorded in signoff/attempts. With the 1.6 um array the figures were 1.335 V and 1.353 V (CI run
-of ef1886a).
+are recorded in signoff/attempts.
+
+These figures hold only for the runs that made them. The switch figures come from a block run that
+samples an input of 0.5 V, held one clock, and 1.0 V, held 10 ns, and never holds a sample near avss.
+The driver figures come from one conversion at 0.9 of full scale with one fixed set of decisions. A
+whole conversion at fast with a full-scale input exceeds them: the switch's pass-gate pull-down stack
+and the comparator's output latch then go beyond 1.32 V, and junctions are forward-biased further
+(Design review). The figures are therefore no bound on device voltage, and no row covers the
+comparator.
 
 Model
 -----

@@ -58,6 +58,11 @@ table below.
      - The stress rule is Vgs, Vgd and Vds within 1.32 V with junctions reverse-biased, and THD judges
        flatness
      - project row switch_stress at fast, sampler_thd at every corner
+   * - The switch_stress run never holds a sample near avss; a whole conversion at fast with a
+       full-scale input takes the pass-gate stack and comparator latch past 1.32 V
+     - moderate
+     - Documents narrow the figures to their runs
+     - datasheet, README, signoff/pending
    * - Reset and power-up give a bad first code, a vrefp-to-avss short when hi and lo are both high, and
        dropped repeated codes
      - moderate

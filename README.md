@@ -212,8 +212,12 @@ the trip-point reading add short runs (design notes, "CI past 45 minutes at the 
 - Not met, with their best figures and reasons in `signoff/pending`: the four stress and junction
   rows at fast (switch_stress 1.370 V, switch_junction 0.083 V, driver_stress 1.372 V,
   driver_junction 0.167 V), each with three attempts recorded in `signoff/attempts` as out_of_reach.
-  The 3.5 um array's larger switches and drivers moved both stress figures up from 1.335 V and
-  1.353 V. The avdd pin itself rings to 1.325 V at fast.
+  The avdd pin itself rings to 1.325 V at fast. These figures hold only for the runs that made them:
+  the switch run samples 0.5 V, held one clock, and 1.0 V, held 10 ns, and never holds a sample near
+  avss; the driver run is one conversion at 0.9 of full scale with one fixed set of decisions. A whole
+  conversion at fast with a full-scale input exceeds them: the switch's pass-gate pull-down stack and
+  the comparator's output latch then go beyond 1.32 V, and junctions are forward-biased further. So
+  the figures are no bound on device voltage, and no row covers the comparator.
 - dac_mismatch is judged on seeds 1 to 10. Over the 30 seeds that the bench runs for the unit sigma,
   the worst reads 0.037 LSB rms in the same CI run.
 - No block but the array is drawn; the switch, drivers, comparator and decap are simulated from their
