@@ -197,15 +197,18 @@ extraction and its top-plate parasitic. Only a last line of SIGNOFF PASS is sign
 open the run ends in SIGNOFF OPEN, and `signoff/pending` lists each open row with its best figure and
 reason.
 
-In CI on this machine (8 cores), `.ci/run` took 3,209 s (53.5 minutes) after installation for the whole
-of `make test`: pytest, the array's sign-off and the converter's sign-off, on a clean clone of commit
-37324b7 on 2026-12-26, with an empty HOME and ../shared beside it. That is over the 45 minutes that the
-project holds CI to, and over the specification's aim of 30 minutes. The converter's sign-off spent
-2,336 s on its rows and 818 s on the planted faults, whose model fault makes every block run of the
-model bench again at five corners. The last landing took 2,619 s. Since then the larger array's
-switches and drivers have made the transistor runs slower (the fast_hot tone 1,012 s of CPU against 883
-s, the model bench's block runs 501 to 610 s a corner against 391 to 492 s), and the weights bench and
-the trip-point reading add short runs (design notes, "CI past 45 minutes at the 3.5 um unit").
+In CI on this machine (8 cores), `.ci/run` took 3,599 s (60.0 minutes) after installation for the
+whole of `make test`: pytest, the array's sign-off and the converter's sign-off, on a clean clone of
+commit 21eb518 on 2026-12-26, with an empty HOME and ../shared beside it. That is over the 45 minutes
+that the project holds CI to, and over the specification's aim of 30 minutes. The converter's sign-off
+spent 2,668 s on its rows and 866 s on the planted faults, whose model fault makes every block run of
+the model bench again at five corners. A clean clone of 37324b7, with the same circuits and benches,
+took 3,209 s earlier the same day (2,336 s and 818 s); the cause of the difference was not traced. The
+landing before the 3.5 um array took 2,619 s. Since then the larger array's switches and drivers have
+made the transistor runs slower (the fast_hot tone 1,012 s of CPU against 883 s, the model bench's
+block runs 501 to 610 s a corner against 391 to 492 s, both in the run of 37324b7), and the weights
+bench and the trip-point reading add short runs (design notes, "CI past 45 minutes at the 3.5 um
+unit").
 
 ## What is not built or not met
 
